@@ -1,0 +1,122 @@
+"""Bench body decks"""
+
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .xschem import XschemError, run_xschem, tcl_word, xschem_command
+
+BENCH_FOLDER = Path(__file__).resolve().parent.parent / "benches"
+BENCHES = {
+    "ac": {
+        "title": "* ac bench of ota: open-loop gain, unity-gain frequency and supply current",
+        "instances": {"xdut": ("ota", "inp inn outp outn cmc vbn ibias vdd vss")},
+        "figures": ("gain_db", "ugf_mhz", "idd_ua"),
+    },
+}
+CONDITIONS = (
+    (r"^\s*\.lib\b", "a .lib line"),
+    (r"^\s*\.include\b", "an .include line"),
+    (r"^\s*\.model\b", "a .model line"),
+    (r"^\s*\.temp\b", "a .temp line"),
+    (r"^\s*\.param\b.*\bvdd\s*=", "a .param of vdd"),
+    (r"^\s*\.options?\b.*\bseed\b", "an .option seed"),
+    (r"^\s*setseed\b", "a setseed command"),
+)
+
+
+def cells(bench):
+    return sorted({cell for cell, _ in BENCHES[bench]["instances"].values()})
+
+
+def drop_subcircuits(text, names):
+    """Take out the definitions of the given cells, with xschem's comments about them."""
+    pattern = "|".join(re.escape(name) for name in names)
+    text = re.sub(rf"(?im)^\* expanding\s+symbol:\s+(?:{pattern})\.sym\b.*\n(?:\*\*.*\n)*", "", text)
+    return re.sub(rf"(?ims)^\.subckt\s+(?:{pattern})\s.*?^\.ends\b.*?(?:\n|\Z)", "", text)
+
+
+def check_body(text, bench):
+    """Fail unless the body wires its cells as the bench means and holds no condition of its own."""
+    for pattern, what in CONDITIONS:
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if match:
+            raise XschemError(f"the {bench} body deck holds {what}: {match[0].strip()}")
+    if "{vdd}" not in text:
+        raise XschemError(f"the {bench} body deck does not feed its supply from {{vdd}}")
+    lines = [line for line in text.replace("\n+", " ").splitlines() if line.strip()]
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise XschemError(f"the {bench} body deck does not end in .end, so it was cut off")
+
+    for name, (cell, nets) in BENCHES[bench]["instances"].items():
+        found = [line.split() for line in lines if line.split()[0].lower() == name]
+        if len(found) != 1:
+            raise XschemError(f"the {bench} body deck holds {len(found)} instances named {name}, not one")
+        words = found[0]
+        if any(word.lower().startswith("m=") for word in words):
+            raise XschemError(f"{name} in the {bench} body deck carries m=")
+        if words[-1] != cell or words[1:-1] != nets.split():
+            raise XschemError(f"{name} in the {bench} body deck reads '{' '.join(words)}', not '{name} {nets} {cell}'")
+        if re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", text):
+            raise XschemError(f"the {bench} body deck still defines {cell}")
+
+
+def netlist(bench, design_dir, command=None):
+    """Netlist benches/BENCH.sch into the body deck DESIGN_DIR/benches/BENCH.spice."""
+    if bench not in BENCHES:
+        raise ValueError(f"no bench named {bench!r} (known: {', '.join(BENCHES)})")
+    source = BENCH_FOLDER / f"{bench}.sch"
+    if not source.is_file():
+        raise ValueError(f"bench schematic {source} is missing")
+    design_dir = Path(design_dir).resolve()
+    for cell in cells(bench):
+        for suffix in (".sym", ".sch"):
+            if not (design_dir / f"{cell}{suffix}").is_file():
+                raise ValueError(f"{design_dir} has no {cell}{suffix}, so bench {bench} cannot be netlisted")
+    command = command or f"mika_sizer.benches.netlist('{bench}', '{design_dir}')"
+
+    out_dir = design_dir / "benches"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    name = f"{bench}.spice"
+    work = Path(tempfile.mkdtemp(prefix=f".{bench}-", dir=out_dir))
+    try:
+        # Netlist with the design folder first on the symbol path, so its cells win over any namesake
+        tcl = [f"set XSCHEM_LIBRARY_PATH [join [list {tcl_word(design_dir)} $XSCHEM_LIBRARY_PATH] :]"]
+        text = run_xschem(xschem_command(source, work, name, tcl), work, work / name)
+
+        # Drop the cells, since every path supplies its own
+        body = text.split("\n", 1)[1] if text.startswith("** sch_path:") else text
+        body = drop_subcircuits(body, cells(bench))
+        deck = f"{BENCHES[bench]['title']}\n* Netlisted by xschem from benches/{bench}.sch with: {command}\n{body}"
+        check_body(deck, bench)
+
+        (work / name).write_text(deck)
+        os.replace(work / name, out_dir / name)
+        return out_dir / name
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m mika_sizer.benches BENCH DESIGN_DIR", file=sys.stderr)
+        return 2
+    command = shlex.join(["python3", "-m", "mika_sizer.benches", *argv])
+    print(f"netlisting bench {argv[0]} against {argv[1]}")
+    try:
+        path = netlist(argv[0], argv[1], command)
+    except (OSError, ValueError, XschemError, subprocess.TimeoutExpired) as error:
+        print(f"mika_sizer.benches: {error}", file=sys.stderr)
+        return 1
+    print(f"  body deck: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
