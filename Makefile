@@ -1,0 +1,56 @@
+# mika-sizer flow for the CDS column stage
+
+PYTHON ?= python3
+SPEC ?= specs/cds_column.yaml
+DESIGN ?= build/cds_column
+LUT ?= build/lut
+DEVICES ?= sg13_lv_nmos,sg13_lv_pmos
+SECTIONS ?= mos_tt,mos_ss,mos_ff
+export PDK_ROOT ?= /opt/pdk
+
+# Run the package from this tree, so that a patched copy runs its own code
+MIKA = $(PYTHON) -m mika_sizer.cli
+
+.PHONY: all lut size layout signoff pytest test clean
+
+all: signoff
+
+lut:
+	$(MIKA) lut --device $(DEVICES) --corners $(SECTIONS) -o $(LUT)
+
+size:
+	$(MIKA) size $(SPEC) -o $(DESIGN) --lut $(LUT)
+
+layout:
+	$(MIKA) layout $(DESIGN)
+
+signoff: lut size layout
+	signoff run signoff/cds_column.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Run the unit tests, build everything from source and sign off
+test:
+	@start=$$(date +%s); \
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "pytest: $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -eq 0 ]; then \
+	  for step in lut size layout; do \
+	    begin=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || { status=1; break; }; \
+	    echo "$$step: $$(( $$(date +%s) - begin )) s"; \
+	  done; \
+	fi; \
+	if [ $$status -eq 0 ]; then \
+	  begin=$$(date +%s); \
+	  signoff run signoff/cds_column.toml || status=1; \
+	  echo "signoff run: $$(( $$(date +%s) - begin )) s"; \
+	fi; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "make test: $$(( $$(date +%s) - start )) s in all, exit $$status"; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+Design review findings
+======================
+
+The plan of the column stage was read against its requirements and the locked specification, and twelve faults were found. The table gives each one with its failing case, its severity, the fix in the design or the reason for none, and the test or run that covers it. A row whose test does not exist yet says so, and the matching row of ``signoff/pending`` names the missing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - offset budget
+     - The kit's ``delvto_mm`` is the sigma of one device, not of a pair, and a budget of the pair alone leaves out the NMOS sinks and the fixed length error of every instance. A design sized to 2.0 mV fails a 40-sample sigma about half the time.
+     - serious
+     - ``lut`` fits the pair coefficients from a fixed-seed Monte Carlo of matched pairs at two areas in the kit's mismatch section. The budget of ``size`` sums the pair, the PMOS sources and the NMOS sinks, each weighted by its gm over the pair's, with the current-factor terms divided by gm/ID and a length term for every instance. The design target is 1.5 mV.
+     - ``tests/test_lut.py`` (fit against a hand calculation), ``tests/test_sizing.py`` (budget against a hand sum). The 40-sample offset row is not run yet, because the ``offset`` testbench does not exist (``bench:offset``).
+   * - 2
+     - planted offset fault invisible
+     - The row is a sigma about the mean, so a narrowed device's systematic offset does not count, and a fault of one narrowed finger passes.
+     - serious
+     - The planned patch scales every instance of one side by a fraction taken from the budget, so that the predicted sigma is 2.4 mV or more.
+     - No test yet. The fault waits for the ``offset`` testbench (``fault:narrowed_input_device``).
+   * - 3
+     - one deck for three paths
+     - A testbench written for one path fails under another, or runs every CACE condition at a default supply.
+     - serious
+     - Every testbench is an xschem schematic netlisted into a body deck with no model, corner or condition, and each path puts its own header in front.
+     - ``tests/test_benches.py`` rejects a body with ``.lib``, ``.temp``, ``.param vdd`` or ``.option seed``. ``signoff run`` in CI runs the ``ac`` body at tt, ss and ff. The CACE and batch paths are not built yet (``release:verify``).
+   * - 4
+     - no bias into the column stage
+     - Without an ``ibias`` port the OTA's reference inside ``cds_column`` floats and every bias collapses, and LVS cannot see it.
+     - serious
+     - ``ibias`` is a port of ``ota`` and will be one of ``cds_column``.
+     - No test yet. The ``cds`` testbench will print the tail current (``cell:cds_column``, ``bench:cds``).
+   * - 5
+     - settling step and noise not measurable on the pixel-fed testbench
+     - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
+     - serious
+     - Settling is measured by ``settle`` from an ideal stepped column source, and noise by ``noise`` from ``.noise`` plus the kT/C of every sampling.
+     - No test yet (``bench:settle``, ``bench:noise``).
+   * - 6
+     - ``trnoise`` and clock edges
+     - A clock edge on a ``trnoise`` sample instant stops the PSP model with "Timestep too small", and long noisy transients overrun CI.
+     - serious
+     - Every clock edge in a deck with ``trnoise`` sits off the noise grid, and short forms run a fixed count of readouts.
+     - No test yet (``release:ktc``, ``bench:cds``).
+   * - 7
+     - common modes tied by the reset
+     - A unity-gain reset ties the output common mode to the input's 0.6 V or more and leaves too little swing at 1.08 V.
+     - serious
+     - The summing nodes are held at ``vicm`` and the outputs at ``vocm`` through switches during reset and sampling.
+     - No test yet (``bench:swing``, ``bench:settle``).
+   * - 8
+     - noise limit below the kT/C floor
+     - Four samplings on 1 pF give 129 uV at 27 C, so a 150 uV limit leaves the OTA almost nothing.
+     - minor
+     - The stretch limit is 200 uV.
+     - No test yet (``bench:noise``).
+   * - 9
+     - area against the MIM
+     - The four 1 pF capacitors need 3200 to 4300 um2 of MIM before the OTA is counted.
+     - minor
+     - The capacitor array is stacked over the OTA between Metal5 and TopMetal1. The ``ota`` layout routes on Metal1 to Metal4 only, so Metal5 stays free.
+     - No test yet (``cell:cds_column``).
+   * - 10
+     - views written after the run that checks them
+     - A LEF written after the run fails ``rebuilt`` and ``lef`` every time, and a project row keyed under the configuration's name stops the run.
+     - serious
+     - The symbol is written by ``size`` and the LEF will be written by ``layout``, before the run. Every project row of ``signoff/pending`` is keyed under a name other than ``cds_column``.
+     - ``signoff run signoff/cds_column.toml`` in CI accepts the pending list. The LEF is not written yet (``release:views``).
+   * - 11
+     - CMFB margin measured in the easier phase
+     - With the clocks static in ``phi1`` the sense gain is lower than in ``phi2``, so the margin is read where it is larger.
+     - serious
+     - The ``cmfb`` testbench will measure both phases and print the lower margin.
+     - No test yet (``bench:cmfb``, ``cell:cmfb``).
+   * - 12
+     - switches at the slow-cold crossing
+     - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
+     - minor
+     - Switches will be sized at the slow-cold crossing at their own node voltage, and the hold droop checked at ff, 85 C and 1.08 V.
+     - No test yet (``cell:cds_column``, ``release:crossings``).

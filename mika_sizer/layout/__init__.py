@@ -1,0 +1,59 @@
+# Layout of the OTA
+
+import os
+import subprocess
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+class LayoutError(Exception):
+    pass
+
+
+def klayout_env():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(Path(root) / "ihp-sg13g2/libs.tech/klayout")
+    return env
+
+
+def draw(design_dir):
+    """Run the KLayout generator on DESIGN_DIR/design.json; returns DESIGN_DIR/layout/ota.gds."""
+    design_dir = Path(design_dir)
+    design = design_dir / "design.json"
+    gds = design_dir / "layout" / "ota.gds"
+    command = ["klayout", "-zz", "-r", str(HERE / "ota.py"), "-rd", f"design={design}", "-rd", f"out={gds}"]
+    try:
+        result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LayoutError("klayout is not on PATH")
+    output = (result.stdout + result.stderr).strip()
+    if result.returncode != 0:
+        lines = [line for line in output.splitlines() if line.strip()]
+        raise LayoutError(lines[-1] if lines else f"klayout exited with {result.returncode}")
+    return gds, output
+
+
+def check(gds_path, design_path):
+    from .checks import check as run
+
+    return run(gds_path, design_path)
+
+
+def check_dir(design_dir):
+    """Check DESIGN_DIR/layout/ota.gds and write DESIGN_DIR/layout/check.txt; returns (failures, report)."""
+    from .checks import report
+
+    design_dir = Path(design_dir)
+    gds, design = design_dir / "layout" / "ota.gds", design_dir / "design.json"
+    failures = check(gds, design)
+    text = report(failures, gds, design)
+    if design_dir.is_dir():
+        (design_dir / "layout").mkdir(exist_ok=True)
+        partial = design_dir / "layout" / "check.txt.partial"
+        partial.write_text(text)
+        partial.replace(design_dir / "layout" / "check.txt")
+    return failures, text

@@ -1,0 +1,117 @@
+# Kit PCells and their geometry
+
+import klayout.db as db
+
+from rules import LAYERS, PIN_PURPOSE
+
+LIBRARY = "SG13_dev"
+
+
+def um(value):
+    return f"{value / 1000:g}u"
+
+
+class Shapes:
+    """Boxes drawn into one cell on the kit's layers, all in nm."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.index[layer]).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def pin(self, layer, box, text):
+        pin = self.layout.layer(LAYERS[layer][0], PIN_PURPOSE)
+        self.cell.shapes(pin).insert(box)
+        self.cell.shapes(pin).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
+
+
+class Pcell:
+    """One variant of a kit PCell, with its Activ box, Metal1 strips and gate fingers in its own frame."""
+
+    def __init__(self, layout, name, params):
+        self.cell = layout.create_cell(name, LIBRARY, params)
+        if self.cell is None:
+            raise RuntimeError(f"the kit PCell {LIBRARY}.{name} is not available (is KLAYOUT_PATH set?)")
+        activ = db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+        if activ.is_empty():
+            raise RuntimeError(f"the kit PCell {name} {params} drew no Activ")
+        self.activ = activ.bbox()
+        metal = db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
+        poly = db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"]))).merged()
+        self.strips = sorted({box.center().x for box in (polygon.bbox() for polygon in metal.each())})
+        self.fingers = sorted({(box.left, box.right) for box in (polygon.bbox() for polygon in poly.each())})
+
+
+class Mos:
+    """A transistor placed with its Activ's lower left corner at (x, y)."""
+
+    def __init__(self, layout, device):
+        self.device = device
+        self.kind = "nmos" if device["model"].endswith("nmos") else "pmos"
+        params = {"w": um(device["w"]), "l": um(device["l"]), "ng": str(device["ng"])}
+        self.pcell = Pcell(layout, self.kind, params)
+        if len(self.pcell.fingers) != device["ng"] or len(self.pcell.strips) != device["ng"] + 1:
+            raise RuntimeError(f"{device['name']}: the PCell drew {len(self.pcell.fingers)} gates and "
+                               f"{len(self.pcell.strips)} contact strips for ng={device['ng']}")
+        self.width = self.pcell.activ.width()
+        self.height = self.pcell.activ.height()
+        self.x = self.y = 0
+
+    def place(self, top, x, y):
+        self.x, self.y = x, y
+        shift = db.Trans(x - self.pcell.activ.left, y - self.pcell.activ.bottom)
+        top.insert(db.CellInstArray(self.pcell.cell.cell_index(), shift))
+
+    def strips(self):
+        """(x, net) of every source and drain strip, left to right; the PCell starts with a source."""
+        nets = self.device["nets"]
+        offset = self.x - self.pcell.activ.left
+        return [(x + offset, nets["s"] if index % 2 == 0 else nets["d"]) for index, x in enumerate(self.pcell.strips)]
+
+    def fingers(self):
+        offset = self.x - self.pcell.activ.left
+        return [(left + offset, right + offset) for left, right in self.pcell.fingers]
+
+    def gate_x(self):
+        left, right = self.fingers()[(len(self.pcell.fingers) - 1) // 2]
+        return (left + right) // 2
+
+
+class Ring:
+    """A closed ring of ptap1 or ntap1 segments that abut and never overlap, with a Metal1 frame over its loop."""
+
+    INSET = 90
+
+    def __init__(self, layout, shapes, kind, box, width):
+        self.layout, self.shapes = layout, shapes
+        self.kind, self.width, self.box = kind, width, box
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        self.sides = {
+            "bottom": db.Box(left, bottom, right, bottom + width),
+            "top": db.Box(left, top - width, right, top),
+            "left": db.Box(left, bottom + width, left + width, top - width),
+            "right": db.Box(right - width, bottom + width, right, top - width),
+        }
+
+    def draw(self, top):
+        inset = self.INSET
+        for name, side in self.sides.items():
+            tap = Pcell(self.layout, self.kind, {"w": um(side.width()), "l": um(side.height())})
+            shift = db.Trans(side.left - tap.activ.left, side.bottom - tap.activ.bottom)
+            top.insert(db.CellInstArray(tap.cell.cell_index(), shift))
+
+            # Join the segments on Metal1, since the PCell's own metal stops short of its ends
+            if name in ("top", "bottom"):
+                self.shapes.box("Metal1", side.left + inset, side.bottom + inset, side.right - inset, side.top - inset)
+            else:
+                self.shapes.box("Metal1", side.left + inset, self.box.bottom + inset, side.right - inset, self.box.top - inset)
+
+    def centre(self, name):
+        side = self.sides[name]
+        return side.center().x, side.center().y

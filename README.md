@@ -1,0 +1,62 @@
+# mika-sizer
+
+mika-sizer turns an amplifier specification into a sized, laid-out and signed-off fully differential OTA on IHP SG13G2, using the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Its first block is the OTA of the switched-capacitor CDS stage at the end of every column of an X-ray pixel array: an NMOS-input folded cascode with PMOS sources and cascodes, NMOS cascodes on NMOS sinks, a wide-swing bias network fed by a 10 uA reference, and a switched-capacitor CMFB that drives the sink gates through `cmc`. The stage samples the column onto 1 pF capacitors and amplifies at gain x1 or x2.
+
+The cell `ota` has these ports.
+
+| port | direction | function |
+| --- | --- | --- |
+| `inp`, `inn` | input | differential input, common mode 0.6 V to 0.75 V |
+| `outp`, `outn` | output | differential output, common mode set by the CMFB |
+| `cmc` | input | CMFB control, gate of the NMOS sinks |
+| `vbn` | output | nominal sink gate voltage, the CMFB's refresh reference |
+| `ibias` | input | 10 uA reference current, sunk into the cell from VDD |
+| `vdd`, `vss` | supply | 1.2 V nominal, 1.08 V to 1.32 V |
+
+## Setting up a fresh machine
+
+You need the tools of the chip machine on PATH (ngspice, xschem, KLayout, Magic, netgen), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` means that something else failed.
+
+Run the main job on the bundled specification (tables, sizing, layout and sign-off):
+
+```
+pip install -e ".[test]" && make all
+```
+
+Run the tests (pytest, then tables, netlists and layouts built from source and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
+
+```
+pip install -e ".[test]" && make test
+```
+
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
+
+## Commands
+
+| command | reads | writes |
+| --- | --- | --- |
+| `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
+| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `benches/ac.spice` |
+| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds` and the layout check report `layout/check.txt` |
+| `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml`, with its output and exit status unchanged |
+| `mika-sizer verify build/cds_column` | design folder | not built yet, listed in `signoff/pending` |
+
+Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
+
+`lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency at ss with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at the corner with the least gm/gds, the folding pole from the x1 crossover, then the bias network. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
+
+## Sign-off
+
+`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cell `ota` and the testbench `ac` (open loop, 1 pF on each output, `cmc` tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`), and the planted faults in `tests/faults/`. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
+
+## Folders
+
+| folder | contents |
+| --- | --- |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `design`, `xschem`, `benches` |
+| `mika_sizer/layout/` | KLayout scripts that draw `ota` and the layout check |
+| `benches/` | xschem testbenches |
+| `specs/` | amplifier specifications |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table |
+| `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted patches |
