@@ -36,40 +36,75 @@ class Transistor:
         return {gate.gate for gate in self.gates} | {net for gate in self.gates for net in gate.sources}
 
 
+class Tracer:
+    """Nets as sets of touching polygons, joined through the cuts between layers."""
+
+    GRID = 2000
+
+    def __init__(self, conductors, cuts):
+        self.polygons, self.grid, self.parent = {}, {}, {}
+        for name, region in conductors.items():
+            self.polygons[name] = list(region.merged().each())
+            for index, polygon in enumerate(self.polygons[name]):
+                self.parent[name, index] = (name, index)
+                for key in self._keys(polygon.bbox()):
+                    self.grid.setdefault((name, key), []).append(index)
+        for lowers, cut, upper in cuts:
+            for shape in cut.each():
+                box = shape.bbox()
+                touched = [node for name in (*lowers, upper) for node in self.find(name, box)]
+                for node in touched[1:]:
+                    self.join(touched[0], node)
+
+    def _keys(self, box):
+        for i in range(box.left // self.GRID, box.right // self.GRID + 1):
+            for j in range(box.bottom // self.GRID, box.top // self.GRID + 1):
+                yield i, j
+
+    def find(self, name, box):
+        found = set()
+        for key in self._keys(box):
+            for index in self.grid.get((name, key), ()):
+                if index not in found and self.polygons[name][index].touches(box):
+                    found.add(index)
+        return [(name, index) for index in sorted(found)]
+
+    def root(self, node):
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        self.parent[self.root(first)] = self.root(second)
+
+    def net_at(self, name, point):
+        nodes = self.find(name, db.Box(point, point))
+        return self.root(nodes[0]) if nodes else None
+
+
 class Extracted:
     """Nets, transistors and taps of a flattened layout."""
 
     def __init__(self, layout, cell):
         cell.flatten(True)
         self.layout, self.cell = layout, cell
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-        layer = {name: self.l2n.make_layer(layout.layer(*number), name) for name, number in LAYERS.items()
-                 if name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", *METALS, *VIAS)}
-        self.activ, self.poly, self.well = layer["Activ"], layer["GatPoly"], layer["NWell"]
-        self.gates = self.activ & self.poly
+        layer = {name: db.Region(cell.begin_shapes_rec(layout.layer(*number))) for name, number in LAYERS.items()}
+        self.activ, self.poly, self.well, p_plus = layer["Activ"], layer["GatPoly"], layer["NWell"], layer["pSD"]
+        self.gates = (self.activ & self.poly).merged()
         self.diffusion = self.activ - self.poly
-        self.l2n.register(self.diffusion, "diffusion")
-        p_plus = layer["pSD"]
 
         # Connect diffusion and poly up through the metals
-        self.l2n.connect(self.diffusion)
-        self.l2n.connect(self.poly)
-        self.l2n.connect(self.diffusion, layer["Cont"])
-        self.l2n.connect(self.poly, layer["Cont"])
-        self.l2n.connect(layer["Cont"], layer["Metal1"])
-        for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
-            self.l2n.connect(layer[lower], layer[via])
-            self.l2n.connect(layer[via], layer[upper])
+        conductors = {"diffusion": self.diffusion, "GatPoly": self.poly, **{metal: layer[metal] for metal in METALS}}
+        cuts = [(("diffusion", "GatPoly"), layer["Cont"], "Metal1")]
+        cuts += [((lower,), layer[via], upper) for lower, via, upper in zip(METALS, VIAS, METALS[1:])]
+        self.tracer = Tracer(conductors, cuts)
         self.labels = []
         for metal in METALS:
             for purpose in (PIN_PURPOSE, TEXT_PURPOSE):
-                index = layout.layer(LAYERS[metal][0], purpose)
-                texts = self.l2n.make_text_layer(index, f"{metal}_{purpose}")
-                self.l2n.connect(layer[metal], texts)
-                for text in cell.shapes(index).each(db.Shapes.STexts):
-                    self.labels.append((text.text_string, metal, text.text.trans.disp))
-        self.metal = layer
-        self.l2n.extract_netlist()
+                for text in cell.shapes(layout.layer(LAYERS[metal][0], purpose)).each(db.Shapes.STexts):
+                    disp = text.text.trans.disp
+                    self.labels.append((text.text_string, metal, db.Point(disp.x, disp.y)))
 
         # Taps and gates
         self.ptap = ((self.activ & p_plus) - self.well).merged()
@@ -77,16 +112,18 @@ class Extracted:
         self.p_plus = p_plus
         self.transistors = self._transistors()
 
-    def net_at(self, region, point):
-        net = self.l2n.probe_net(region, point)
-        return net.cluster_id if net else None
+    def net_at(self, layer, point):
+        return self.tracer.net_at(layer, point)
 
-    def name_of(self, cluster):
-        names = sorted({text for text, metal, point in self.labels if self.net_at(self.metal[metal], point) == cluster})
+    def labels_of(self, net):
+        return {text for text, metal, point in self.labels if net is not None and self.net_at(metal, point) == net}
+
+    def name_of(self, net):
+        names = sorted(self.labels_of(net))
         return "/".join(names) if names else "an unlabelled net"
 
     def label_net(self, name):
-        nets = {self.net_at(self.metal[metal], point) for text, metal, point in self.labels if text == name}
+        nets = {self.net_at(metal, point) for text, metal, point in self.labels if text == name}
         nets.discard(None)
         return nets
 
@@ -104,7 +141,7 @@ class Extracted:
                 ends = (db.Point(centre.x, box.bottom - 5), db.Point(centre.x, box.top + 5))
                 length, width = box.height(), box.width()
             kind = "p" if not p_gates.interacting(db.Region(box)).is_empty() else "n"
-            gate = Gate(box, kind, self.net_at(self.poly, centre), [self.net_at(self.diffusion, end) for end in ends])
+            gate = Gate(box, kind, self.net_at("GatPoly", centre), [self.net_at("diffusion", end) for end in ends])
             gate.length, gate.width = length, width
             for index, island in enumerate(islands):
                 if island.inside(centre):
@@ -175,31 +212,41 @@ def check(gds_path, design_path):
 def check_rows(point, extracted, rails):
     failures = []
     found = runs(extracted.transistors)
-    used = set()
+    ports = set(point["ports"]) - set(design_point.RAILS.values())
+    gate_labels = {id(mos): extracted.labels_of(mos.gates[0].gate) for run in found for mos in run}
+
+    def fits(unit, mos):
+        size = (KIND[unit["model"]], unit["w"], unit["l"], unit["ng"])
+        gate = unit["nets"]["g"]
+        return mos.size() == size and (gate not in ports or gate in gate_labels[id(mos)])
+
+    # Match whole rows first, then rows short of an end
+    matches, used = {}, set()
+    for first, cut in ((0, 0), (1, 0), (0, 1), (1, 1)):
+        for row in point["rows"]:
+            if row["name"] in matches:
+                continue
+            units = [point["devices"][unit] for unit in row["units"]][first:len(row["units"]) - cut]
+            for index, run in enumerate(found):
+                if index not in used and len(run) == len(units) and all(map(fits, units, run)):
+                    matches[row["name"]] = index, first, len(row["units"]) - cut
+                    used.add(index)
+                    break
+
     for row in point["rows"]:
         units = [point["devices"][unit] for unit in row["units"]]
-        wanted = [(KIND[unit["model"]], unit["w"], unit["l"], unit["ng"]) for unit in units]
         kind, rail = KIND[row["model"]], design_point.RAILS[row["model"]]
-        match = None
-        for first, last in ((0, len(units)), (1, len(units)), (0, len(units) - 1), (1, len(units) - 1)):
-            for index, run in enumerate(found):
-                if index not in used and [mos.size() for mos in run] == wanted[first:last]:
-                    match = index, first, last
-                    break
-            if match:
-                break
-        if not match:
+        if row["name"] not in matches:
             failures.append(f"row {row['name']}: no row of its {len(units)} devices in the layout")
             continue
-        index, first, last = match
-        used.add(index)
+        index, first, last = matches[row["name"]]
         run = found[index]
-        for side, end, mos, unit in (("left", first, run[0], units[first]), ("right", last - 1, run[-1], units[last - 1])):
-            tied = mos.nets() <= rails[kind] if rails[kind] else False
+        for side, end, mos in (("left", first, run[0]), ("right", last - 1, run[-1])):
+            unit = units[end]
             if end not in (0, len(units) - 1):
                 failures.append(f"row {row['name']}: missing dummy at the {side} end, the outermost device is "
                                 f"{unit['name']} with its gate on {gate_name(extracted, mos)}")
-            elif not tied:
+            elif not (rails[kind] and mos.nets() <= rails[kind]):
                 failures.append(f"row {row['name']}: missing dummy at the {side} end, {unit['name']} is drawn but "
                                 f"not tied to {rail} (gate on {gate_name(extracted, mos)})")
 
@@ -240,7 +287,7 @@ def check_rings(extracted, rails):
         if closed is None:
             failures.append(f"{name} broken: no closed ring of tap around {what}")
             continue
-        net = extracted.net_at(extracted.diffusion, closed.bbox().p1 + db.Vector(1, 1))
+        net = extracted.net_at("diffusion", closed.bbox().p1 + db.Vector(1, 1))
         if rails[kind] and net not in rails[kind]:
             failures.append(f"{name} not tied to {'vss' if kind == 'n' else 'vdd'}")
     return failures

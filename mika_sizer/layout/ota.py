@@ -159,7 +159,7 @@ def draw(design_path, out_path):
     layout.write(partial)
     os.replace(partial, out_path)
     box = top.dbbox()
-    print(f"layout: wrote {out_path}, {len(point['devices'])} devices in {len(rows)} rows, "
+    print(f"layout: wrote {out_path}, {sum(len(row.mos) for row in rows)} devices in {len(rows)} rows, "
           f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
 
 
