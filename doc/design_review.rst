@@ -85,3 +85,33 @@ The plan of the column stage was read against its requirements and the locked sp
      - minor
      - Switches will be sized at the slow-cold crossing at their own node voltage, and the hold droop checked at ff, 85 C and 1.08 V.
      - No test yet (``cell:cds_column``, ``release:crossings``).
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan and the specification gave four more cases. Each one was judged against the plan as it stands, and the ones whose parts are not built yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 36
+
+   * - #
+     - case
+     - finding
+     - state
+   * - 1
+     - no limit on the column's gain or common mode
+     - It holds for the plan. A wrongly wired x2 switch passes LVS and ``settle``, and charge injected onto ``cmc`` builds up over repeated readouts while no testbench prints the output common mode.
+     - Not built yet. The ``cds`` testbench must print the gains and the output common mode after enough readouts to reach steady state, each judged by a project row on the extracted column at every corner (``case:cds_gain_and_common_mode``).
+   * - 2
+     - no early clock for the summing-node switches
+     - It holds for the plan. Both switches of a side open on the same edge, so the charge left on 1 pF depends on the column voltage.
+     - Not built yet. ``cds_column`` must get ``phi_se`` and ``phi_re`` with complements and a stated minimum delay before ``phi_s`` and ``phi_r`` fall (``case:early_clocks``).
+   * - 3
+     - unity-gain frequency read in the phase that does not amplify
+     - It holds for the plan once the CMFB exists. In ``phi1`` only Cc loads each output, while the column amplifies in ``phi2`` with Cc and Cs.
+     - Not built yet. ``ac`` will hold the clocks static in ``phi2`` when the ``cmfb`` cell loads the outputs (``load:ac:unity_gain_frequency``).
+   * - 4
+     - crossings that see few binding rows
+     - It holds for the plan, whose crossings run only the shortest testbench of each cell.
+     - Fixed in the configuration. ``signoff/cds_column.toml`` adds the corners ``ss_cold`` (ss, -40 C, 1.08 V) and ``ff_hot`` (ff, 85 C, 1.08 V), so every row is held at both crossings as well as at tt, ss and ff. In the run of ``signoff run signoff/cds_column.toml --only spec`` on 2026-12-22 the extracted ``ota`` gave 57.3 dB and 90.3 MHz at ``ss_cold`` and 54.0 dB and 68.7 MHz at ``ff_hot``. The crossings of the capacitors against the transistors wait for the column (``release:crossings``).
