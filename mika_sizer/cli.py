@@ -40,12 +40,12 @@ def command_verify(args):
 
 
 def command_layout(args):
-    from mika_sizer import layout
+    from mika_sizer.layout.__main__ import main as layout_main
 
     design_dir = Path(args.design)
     if not (design_dir / "design.json").is_file():
         return _fail(f"{design_dir}: no design.json (run mika-sizer size first)")
-    return layout.main(["build", str(design_dir)])
+    return layout_main(["build", str(design_dir)])
 
 
 def command_signoff(args):
