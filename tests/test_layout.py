@@ -193,3 +193,53 @@ def test_command_line_writes_report(clean, tmp_path):
     assert result.returncode == 1
     report = (folder / "layout" / "check.txt").read_text()
     assert report.startswith("layout check FAIL") and "missing dummy" in report
+
+
+def test_main_returns_exit_codes(tmp_path):
+    folder = tmp_path / "point"
+    folder.mkdir()
+    shutil.copy(TINY, folder / "design.json")
+    print(f"building {folder}")
+    assert layout.main(["build", str(folder)]) == 0
+    assert (folder / "layout" / "check.txt").read_text().startswith("layout check PASS")
+
+    # Fail the check on a lost GDS, then the draw on a garbled design point
+    (folder / "layout" / "ota.gds").unlink()
+    assert layout.main(["check", str(folder)]) == 1
+    (folder / "design.json").write_text("{")
+    assert layout.main(["build", str(folder)]) == 1
+
+
+def test_body_on_a_signal_fails(tmp_path):
+    point = json.loads(TINY.read_text())
+    point["devices"][1]["b"] = "tail"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(point))
+    with pytest.raises(design.DesignError, match="body on tail"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("fault,says", [("missing_dummy", "row pair1: missing dummy at the left end"),
+                                        ("missing_ring", "ptap1 guard ring broken")])
+def test_fault_patch_is_caught(tmp_path, fault, says):
+    root = Path(__file__).parent.parent
+    shutil.copytree(root / "mika_sizer", tmp_path / "mika_sizer")
+    patch = root / "tests" / "faults" / f"{fault}.patch"
+    print(f"applying {patch.name}")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    (tmp_path / "point").mkdir()
+    shutil.copy(TINY, tmp_path / "point" / "design.json")
+    result = subprocess.run([sys.executable, "-m", "mika_sizer.layout", "build", "point"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert says in result.stdout
+
+
+def test_command_line_build_passes(tmp_path):
+    shutil.copy(TINY, tmp_path / "design.json")
+    result = subprocess.run([sys.executable, "-m", "mika_sizer.layout", str(tmp_path)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert (tmp_path / "layout" / "check.txt").read_text().startswith("layout check PASS")
+    assert not list((tmp_path / "layout").glob("*.partial*"))

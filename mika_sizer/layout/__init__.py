@@ -33,7 +33,8 @@ def draw(design_dir):
     output = (result.stdout + result.stderr).strip()
     if result.returncode != 0:
         lines = [line for line in output.splitlines() if line.strip()]
-        raise LayoutError(lines[-1] if lines else f"klayout exited with {result.returncode}")
+        last = lines[-1].removeprefix("layout: error: ") if lines else f"klayout exited with {result.returncode}"
+        raise LayoutError(last)
     return gds, output
 
 
@@ -57,3 +58,10 @@ def check_dir(design_dir):
         partial.write_text(text)
         partial.replace(design_dir / "layout" / "check.txt")
     return failures, text
+
+
+def main(argv=None):
+    """The command line of python3 -m mika_sizer.layout; returns its exit code."""
+    from .__main__ import main as run
+
+    return run(argv)

@@ -9,13 +9,15 @@ from .rules import LAYERS, PIN_PURPOSE, TEXT_PURPOSE
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
+# Devices further apart than this side by side belong to different rows
 RUN_GAP = 1000
 KIND = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
 class Gate:
-    def __init__(self, box, kind, gate, sources):
+    def __init__(self, box, kind, gate, sources, width, length):
         self.box, self.kind, self.gate, self.sources = box, kind, gate, sources
+        self.width, self.length = width, length
 
 
 class Transistor:
@@ -106,7 +108,7 @@ class Extracted:
                     disp = text.text.trans.disp
                     self.labels.append((text.text_string, metal, db.Point(disp.x, disp.y)))
 
-        # Taps and gates
+        # Find the taps and gates
         self.ptap = ((self.activ & p_plus) - self.well).merged()
         self.ntap = ((self.activ - p_plus) & self.well).merged()
         self.p_plus = p_plus
@@ -141,8 +143,8 @@ class Extracted:
                 ends = (db.Point(centre.x, box.bottom - 5), db.Point(centre.x, box.top + 5))
                 length, width = box.height(), box.width()
             kind = "p" if not p_gates.interacting(db.Region(box)).is_empty() else "n"
-            gate = Gate(box, kind, self.net_at("GatPoly", centre), [self.net_at("diffusion", end) for end in ends])
-            gate.length, gate.width = length, width
+            gate = Gate(box, kind, self.net_at("GatPoly", centre), [self.net_at("diffusion", end) for end in ends],
+                        width, length)
             for index, island in enumerate(islands):
                 if island.inside(centre):
                     fingers[index].append(gate)
@@ -196,7 +198,7 @@ def check(gds_path, design_path):
     extracted = Extracted(layout, cell)
     failures = []
 
-    # Rails from the port labels
+    # Find the rails from the port labels
     rails = {}
     for model, rail in design_point.RAILS.items():
         nets = extracted.label_net(rail)
@@ -250,7 +252,7 @@ def check_rows(point, extracted, rails):
                 failures.append(f"row {row['name']}: missing dummy at the {side} end, {unit['name']} is drawn but "
                                 f"not tied to {rail} (gate on {gate_name(extracted, mos)})")
 
-    # Rows that match nothing in the design point
+    # Report rows that match nothing in the design point
     for index, run in enumerate(found):
         if index in used:
             continue

@@ -54,13 +54,16 @@ def load(path):
         if width % fingers or (width // fingers) % 10 or width // fingers < 300:
             raise DesignError(f"design point {path}: device {name} has a finger width of {width / fingers / 1000:g} um "
                               "(w/ng must be a multiple of 10 nm and at least 0.3 um)")
+        if nets["b"] != RAILS[model]:
+            raise DesignError(f"design point {path}: device {name} has its body on {nets['b']}, "
+                              f"but every {MODELS[model]} body in this layout is {RAILS[model]}")
         if length % 10:
             raise DesignError(f"design point {path}: device {name} has l={entry['l']} um, not a multiple of 10 nm")
         devices[name] = {"name": name, "model": model, "w": width, "l": length, "ng": fingers, "nets": nets,
                          "dummy": dummy, "row": row}
 
     # Check the rows
-    rows, placed = [], set()
+    rows, placed, names = [], set(), set()
     for entry in data["rows"]:
         try:
             name, model, units = str(entry["name"]), entry["model"], [str(unit) for unit in entry["units"]]
@@ -68,6 +71,9 @@ def load(path):
             raise DesignError(f"design point {path}: row entry {entry!r:.60} is garbled ({error})")
         if model not in MODELS:
             raise DesignError(f"design point {path}: row {name} has model {model}")
+        if name in names:
+            raise DesignError(f"design point {path}: row {name} is listed twice")
+        names.add(name)
         if len(units) < 3:
             raise DesignError(f"design point {path}: row {name} holds {len(units)} units, fewer than two dummies and a device")
         for unit in units:

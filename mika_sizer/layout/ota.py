@@ -21,8 +21,8 @@ WELL_TO_PTAP = 400
 GATE_BAR = (180, 500)
 GATE_METAL = (200, 520)
 GATE_VIA = 360
-GATE_TRACK = 560
-STUB_CLEARANCE = 360
+GATE_TRACK = 440
+STUB_CLEARANCE = 220
 
 # The layout check splits a band of devices into rows at gaps over 1 um, so rows sharing a line keep 1.5 um apart
 ROW_GAP = 1500
@@ -43,7 +43,7 @@ class Line:
         self.rows = [row]
         self.model = row.model
         self.rail = design_point.RAILS[self.model]
-        self.x = self.y = self.height = 0
+        self.y = self.height = 0
 
     @property
     def width(self):
@@ -62,7 +62,6 @@ class Line:
         self.height = up(max(tallest, 2 * self.edge + (len(self.sd_nets) - 1) * router.pitch))
 
     def place(self, top, x):
-        self.x = x
         for row in self.rows:
             for mos in row.mos:
                 mos.place(top, x, self.y)
@@ -163,7 +162,7 @@ def draw(design_path, out_path):
     for line in lines:
         draw_line(line, shapes, router, rules)
 
-    # Spines and rails
+    # Place the spines and tie the rails
     nets = router.nets()
     ports = [port for port in point["ports"] if port in nets]
     order = ports + [net for net in nets if net not in ports]
@@ -214,7 +213,7 @@ def draw_line(line, shapes, router, rules):
         for left, right in fingers:
             shapes.box("GatPoly", left, activ_top, right, top + GATE_BAR[1])
 
-        # Gate bar with one contact a finger
+        # Draw the gate bar with one contact a finger
         centres = [(left + right) // 2 for left, right in fingers]
         bar_left = min(fingers[0][0], centres[0] - contact // 2 - cover)
         bar_right = max(fingers[-1][1], centres[-1] + contact // 2 + cover)
@@ -227,7 +226,7 @@ def draw_line(line, shapes, router, rules):
         router.gate_stub(x, top + GATE_VIA, line.gate_track(net, router))
         gates.setdefault(net, []).append(x)
 
-    # Tracks of the line
+    # Collect the tracks of the line
     for net in line.sd_nets:
         xs = [x for mos in line.mos for x, strip_net in mos.strips() if strip_net == net]
         router.track(net, line.sd_track(net, router), xs)

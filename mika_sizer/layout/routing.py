@@ -34,7 +34,7 @@ class Router:
         self.shapes.centred("Metal2", x, y, *self.m2_pad)
         self.cut("Via2", x, y)
 
-    def gate_stub(self, x, bottom, top, width=300):
+    def gate_stub(self, x, bottom, top, width=400):
         """Metal2 from a Via1 at bottom to a Via2 at top."""
         self.cut("Via1", x, bottom)
         self.shapes.box("Metal2", x - width // 2, bottom - self.reach, x + width // 2, top + self.reach)
