@@ -114,4 +114,4 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - 4
      - crossings that see few binding rows
      - It holds for the plan, whose crossings run only the shortest testbench of each cell.
-     - Fixed in the configuration. ``signoff/cds_column.toml`` adds the corners ``ss_cold`` (ss, -40 C, 1.08 V) and ``ff_hot`` (ff, 85 C, 1.08 V), so every row is held at both crossings as well as at tt, ss and ff. In the run of ``signoff run signoff/cds_column.toml --only spec`` on 2026-12-22 the extracted ``ota`` gave 57.3 dB and 90.3 MHz at ``ss_cold`` and 54.0 dB and 68.7 MHz at ``ff_hot``. The crossings of the capacitors against the transistors wait for the column (``release:crossings``).
+     - Fixed in the configuration. ``signoff/cds_column.toml`` adds the corners ``ss_cold`` (ss, -40 C, 1.08 V) and ``ff_hot`` (ff, 85 C, 1.08 V), so every row is held at both crossings as well as at tt, ss and ff. In the run of ``signoff run signoff/cds_column.toml`` made by ``bash .ci/run`` on a clean clone on 2026-12-22, the extracted ``ota`` gave 57.3 dB and 90.0 MHz at ``ss_cold`` and 54.0 dB and 68.5 MHz at ``ff_hot``. The crossings of the capacitors against the transistors wait for the column (``release:crossings``).
