@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the package from this tree, so that a patched copy runs its own code
 MIKA = $(PYTHON) -m mika_sizer.cli
 
-.PHONY: all lut size layout signoff pytest test clean
+.PHONY: all lut size draw layout signoff pytest test clean
 
 all: signoff
 
@@ -23,6 +23,10 @@ size:
 
 layout:
 	$(MIKA) layout $(DESIGN)
+
+# Draw without the layout check, for fault builds
+draw:
+	$(PYTHON) -m mika_sizer.layout draw $(DESIGN)
 
 signoff: lut size layout
 	signoff run signoff/cds_column.toml

@@ -115,3 +115,37 @@ A second reading of the plan and the specification gave four more cases. Each on
      - crossings that see few binding rows
      - It holds for the plan, whose crossings run only the shortest testbench of each cell.
      - Fixed in the configuration. ``signoff/cds_column.toml`` adds the corners ``ss_cold`` (ss, -40 C, 1.08 V) and ``ff_hot`` (ff, 85 C, 1.08 V), so every row is held at both crossings as well as at tt, ss and ff. In the run of ``signoff run signoff/cds_column.toml`` made by ``bash .ci/run`` on a clean clone on 2026-12-22, the extracted ``ota`` gave 57.3 dB and 90.0 MHz at ``ss_cold`` and 54.0 dB and 68.5 MHz at ``ff_hot``. The crossings of the capacitors against the transistors wait for the column (``release:crossings``).
+
+Findings from the sign-off runs
+-------------------------------
+
+Runs of ``bash .ci/run`` on a clean clone and a random draw of planted faults gave three more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 13
+     - layout builds that fail at random
+     - The fault ``missing_dummy`` was not caught in one CI run, because its build stopped in the kit's PCell bootstrap with a ``FileNotFoundError``. The bootstrap writes each preprocessed PCell module to ``TMPDIR/NAME_pre.py`` and removes it after the import, so KLayout runs that start together and share ``/tmp`` remove each other's files. Eight parallel draws beside 3000 short processes failed one or two of 24 draws.
+     - serious
+     - Every KLayout run of the generator gets a TMPDIR of its own, removed after the run. Nothing under ``PDK_ROOT`` is changed, and a failed draw prints KLayout's whole output.
+     - ``tests/test_layout.py::test_parallel_draws_under_process_churn`` (three rounds of eight draws beside 3000 short processes, every draw must pass) and ``test_draw_ignores_a_spoilt_shared_tmpdir``, which fails without the private TMPDIR. 64 draws of the reproduction passed with the fix, where 24 had given one or two failures before it.
+   * - 14
+     - capacitance extracted without wire resistance
+     - The configuration extracted only capacitance, while sign-off is to extract R and C.
+     - minor
+     - ``parasitics = "rc"`` is set on ``ota``, and every cell added later takes it too.
+     - ``signoff run signoff/cds_column.toml``: the extracted ``ota`` netlist holds 182.5 fF and 562 resistors of wiring. The ``ac`` figures with R and C are quoted in ``signoff/pending``.
+   * - 15
+     - input pair not common-centroid
+     - Both pair rows ordered P P N N in the design point passed DRC, LVS, the ``ac`` testbench and the layout check, because the check compared the drawing with ``design.json`` and the wrong order reaches the schematic and the layout alike. The centroids of the two halves then sit 10.2 um apart, so any linear gradient becomes offset that the offset row, a sigma about the mean, cannot see.
+     - serious
+     - The layout check finds the halves of the input pair from the drawn devices whose gates reach the labels ``inp`` and ``inn``, and the halves of every other group of one size and one gate net that splits into two equal classes of two or more devices, and fails when two centroids lie more than 0.1 um apart.
+     - ``tests/test_layout.py`` (centroids just inside and just past the tolerance with each half on the left, a drawing with no pair devices, pair rows side by side, a sink group side by side), and the planted fault ``pair_not_common_centroid`` in ``signoff/cds_column.toml``, caught by the layout check.

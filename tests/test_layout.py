@@ -1,9 +1,11 @@
 # Layout generator and layout check
 
 import json
+import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -243,3 +245,135 @@ def test_command_line_build_passes(tmp_path):
     assert result.returncode == 0
     assert (tmp_path / "layout" / "check.txt").read_text().startswith("layout check PASS")
     assert not list((tmp_path / "layout").glob("*.partial*"))
+
+
+# Drawings under process churn
+
+
+def kit_module_names():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/ihp"
+    names = sorted(path.stem for path in folder.glob("*_code.py"))
+    assert names, f"no PCell modules under {folder}"
+    return names
+
+
+def test_draw_ignores_a_spoilt_shared_tmpdir(tmp_path, monkeypatch):
+    # Block every name the kit's bootstrap writes into TMPDIR, so a draw that shares TMPDIR cannot load
+    shared = tmp_path / "shared_tmp"
+    shared.mkdir()
+    for name in kit_module_names():
+        (shared / f"{name}_pre.py").mkdir()
+    monkeypatch.setenv("TMPDIR", str(shared))
+    monkeypatch.setattr(tempfile, "tempdir", None)
+    folder = tmp_path / "point"
+    folder.mkdir()
+    shutil.copy(TINY, folder / "design.json")
+    print(f"drawing with TMPDIR={shared} spoilt")
+    gds, _ = layout.draw(folder)
+    assert gds.is_file()
+    assert sorted(path.name for path in shared.iterdir()) == sorted(f"{name}_pre.py" for name in kit_module_names())
+
+
+CHURN_ROUNDS = 3
+CHURN_DRAWS = 8
+CHURN_PROCESSES = 3000
+
+
+def test_parallel_draws_under_process_churn(tmp_path):
+    folders = []
+    for index in range(CHURN_DRAWS):
+        folder = tmp_path / f"copy{index}"
+        folder.mkdir()
+        shutil.copy(TINY, folder / "design.json")
+        folders.append(folder)
+    failures = []
+    for round_number in range(CHURN_ROUNDS):
+        churn = subprocess.Popen(["bash", "-c", f"for j in $(seq {CHURN_PROCESSES}); do true & done; wait"])
+        draws = [subprocess.Popen([sys.executable, "-m", "mika_sizer.layout", "draw", str(folder)],
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) for folder in folders]
+        for folder, draw in zip(folders, draws):
+            output, _ = draw.communicate()
+            if draw.returncode != 0:
+                failures.append(f"round {round_number + 1}, {folder.name}: {output.strip()}")
+        churn.wait()
+        print(f"round {round_number + 1}: {CHURN_DRAWS} draws beside {CHURN_PROCESSES} short processes, "
+              f"{len(failures)} failed so far")
+    assert failures == []
+
+
+# Common centroid
+
+def boxes_at(*xs):
+    return [(x, 0, 1) for x in xs]
+
+
+@pytest.mark.parametrize("offset,good", [(checks.CENTROID_TOLERANCE - 1, True), (checks.CENTROID_TOLERANCE + 1, False)])
+@pytest.mark.parametrize("left", ["inp", "inn"])
+def test_centroid_tolerance(offset, good, left):
+    right = "inn" if left == "inp" else "inp"
+    halves = {left: boxes_at(0, 2000), right: boxes_at(offset, 2000 + offset)}
+    failures = checks.compare_halves("input pair", halves)
+    print(left, offset, failures)
+    assert (failures == []) == good
+    assert all("um apart" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("missing", ["inp", "inn"])
+def test_centroid_of_a_missing_half_fails(missing):
+    halves = {"inp": boxes_at(0, 1000), "inn": boxes_at(0, 1000)}
+    halves[missing] = []
+    assert checks.compare_halves("input pair", halves) == [f"input pair: no device of the {missing} half in the layout"]
+
+
+def test_centroid_weights_by_gate_area():
+    assert checks.centroid([(0, 0, 3), (4000, 1000, 1)]) == (1000, 250)
+
+
+def test_drawing_without_pair_fails(clean, tmp_path):
+    def relabel(top):
+        layout = top.layout()
+        for layer in layout.layer_indexes():
+            for shape in top.shapes(layer).each(db.Shapes.STexts):
+                if shape.text_string in ("inp", "inn"):
+                    shape.text_string = shape.text_string.upper()
+    path, design_path = edited(clean, tmp_path, relabel)
+    failures = layout.check(path, design_path)
+    print(failures)
+    assert "input pair: no device of the inp or inn half in the layout" in failures
+
+
+def test_pair_rows_side_by_side_fail(tmp_path):
+    point = json.loads(TINY.read_text())
+    orders = {"pair1": ["MDPAIR1", "MINP_1", "MINP_2", "MINN_1", "MINN_2", "MDPAIR2"],
+              "pair2": ["MDPAIR3", "MINP_3", "MINP_4", "MINN_3", "MINN_4", "MDPAIR4"]}
+    for row in point["rows"]:
+        row["units"] = orders.get(row["name"], row["units"])
+    (tmp_path / "design.json").write_text(json.dumps(point))
+    gds, _ = layout.draw(tmp_path)
+    failures = layout.check(gds, tmp_path / "design.json")
+    print(failures)
+    assert len(failures) == 1 and failures[0].startswith("input pair: the centroids of the inp and inn halves are")
+
+
+def test_matched_group_side_by_side_fails(tmp_path):
+    # Add a row of four NMOS sinks on one gate, interleaved and then side by side
+    point = json.loads(TINY.read_text())
+    template = point["devices"][0]
+    sinks = [dict(template, name=f"MS{side}_{index}", d=f"sink{side.lower()}", g="vbn", s="vss", row="sink",
+                  dummy=False) for index, side in enumerate("PNNP")]
+    dummies = [dict(template, name=name, row="sink") for name in ("MDS1", "MDS2")]
+    point["devices"] += sinks + dummies
+    point["ports"].append("vbn")
+    point["rows"].append({"name": "sink", "model": "sg13_lv_nmos", "units": []})
+    for name, order, good in (("interleaved", ["MSP_0", "MSN_1", "MSN_2", "MSP_3"], True),
+                              ("side_by_side", ["MSP_0", "MSP_3", "MSN_1", "MSN_2"], False)):
+        folder = tmp_path / name
+        folder.mkdir()
+        point["rows"][-1]["units"] = ["MDS1"] + order + ["MDS2"]
+        (folder / "design.json").write_text(json.dumps(point))
+        gds, _ = layout.draw(folder)
+        failures = layout.check(gds, folder / "design.json")
+        print(name, failures)
+        assert (failures == []) == good
+        assert all(failure.startswith("matched group of 4 NMOS on gate vbn") for failure in failures)

@@ -1,14 +1,18 @@
 # Layout of the OTA
 
 import os
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
 
 class LayoutError(Exception):
-    pass
+    def __init__(self, message, output=""):
+        super().__init__(message)
+        self.output = output
 
 
 def klayout_env():
@@ -26,15 +30,24 @@ def draw(design_dir):
     design = design_dir / "design.json"
     gds = design_dir / "layout" / "ota.gds"
     command = ["klayout", "-zz", "-r", str(HERE / "ota.py"), "-rd", f"design={design}", "-rd", f"out={gds}"]
+
+    # Give every run its own TMPDIR. The kit's PCell bootstrap writes each preprocessed PCell module to
+    # TMPDIR/NAME_pre.py and removes it after import, so runs sharing /tmp delete each other's files
+    # (FileNotFoundError in sg13g2_pycell_lib/__init__.py, seen with parallel fault builds).
+    env = klayout_env()
+    scratch = tempfile.mkdtemp(prefix="mika-klayout-")
+    env["TMPDIR"] = scratch
     try:
-        result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True)
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise LayoutError("klayout is not on PATH")
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     output = (result.stdout + result.stderr).strip()
     if result.returncode != 0:
         lines = [line for line in output.splitlines() if line.strip()]
         last = lines[-1].removeprefix("layout: error: ") if lines else f"klayout exited with {result.returncode}"
-        raise LayoutError(last)
+        raise LayoutError(last, output)
     return gds, output
 
 

@@ -24,6 +24,8 @@ def main(argv=None):
         try:
             gds, output = draw(folder)
         except LayoutError as error:
+            if error.output:
+                print(error.output, file=sys.stderr)
             print(f"layout: error: {error}", file=sys.stderr)
             return 1
         print(output, flush=True)

@@ -1,4 +1,4 @@
-# Layout check of dummies and tap rings
+# Layout check of dummies, tap rings and centroids
 
 from pathlib import Path
 
@@ -12,6 +12,9 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 # Devices further apart than this side by side belong to different rows
 RUN_GAP = 1000
 KIND = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+# Two halves of a matched group must share their centroid within 0.1 um. That is ten steps of the 10 nm
+# placement grid, so rounding passes, and far below the several um that moving one unit shifts a centroid.
+CENTROID_TOLERANCE = 100
 
 
 class Gate:
@@ -208,6 +211,7 @@ def check(gds_path, design_path):
 
     failures += check_rows(point, extracted, rails)
     failures += check_rings(extracted, rails)
+    failures += check_centroids(extracted, rails)
     return failures
 
 
@@ -293,6 +297,77 @@ def check_rings(extracted, rails):
         if rails[kind] and net not in rails[kind]:
             failures.append(f"{name} not tied to {'vss' if kind == 'n' else 'vdd'}")
     return failures
+
+
+def centroid(gates):
+    """Centre of a list of (x, y, area) gate boxes, weighted by area."""
+    total = sum(area for _, _, area in gates)
+    return (sum(x * area for x, _, area in gates) / total, sum(y * area for _, y, area in gates) / total)
+
+
+def compare_halves(what, halves, tolerance=CENTROID_TOLERANCE):
+    """Failures of two halves {name: [(x, y, area)]} that do not share their centroid."""
+    names = list(halves)
+    if len(names) != 2:
+        return [f"{what}: {len(names)} halves found, not two"]
+    empty = [name for name in names if not halves[name]]
+    if empty:
+        return [f"{what}: no device of the {' or '.join(empty)} half in the layout"]
+    (x1, y1), (x2, y2) = (centroid(halves[name]) for name in names)
+    distance = ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+    if distance > tolerance:
+        return [f"{what}: the centroids of the {names[0]} and {names[1]} halves are {distance / 1000:.3f} um apart "
+                f"(at most {tolerance / 1000:.3f} um)"]
+    return []
+
+
+def gate_boxes(mos):
+    return [(gate.box.center().x, gate.box.center().y, gate.box.area()) for gate in mos.gates]
+
+
+def check_centroids(extracted, rails):
+    """The input pair's halves by their gates on inp and inn, then every other interleaved group."""
+    failures = []
+    active = [mos for mos in extracted.transistors if not (rails[mos.kind] and mos.nets() <= rails[mos.kind])]
+
+    # Input pair
+    halves = {}
+    for port in ("inp", "inn"):
+        nets = extracted.label_net(port)
+        halves[port] = [box for mos in active if mos.gates[0].gate in nets for box in gate_boxes(mos)]
+    failures += compare_halves("input pair", halves)
+
+    # Groups of one size and one gate net that split into two classes by their diffusion nets
+    groups = {}
+    for mos in active:
+        gate = mos.gates[0].gate
+        groups.setdefault((mos.size(), gate), []).append(mos)
+    for (size, gate), members in groups.items():
+        if extracted.labels_of(gate) & {"inp", "inn"}:
+            continue
+        classes = {}
+        for mos in members:
+            key = frozenset(net for finger in mos.gates for net in finger.sources)
+            classes.setdefault(key, []).append(mos)
+        if len(classes) != 2 or any(len(devices) < 2 for devices in classes.values()):
+            continue
+        (first_key, first), (second_key, second) = classes.items()
+        if len(first) != len(second):
+            continue
+        corner = min(mos.activ.left for mos in members) / 1000, min(mos.activ.bottom for mos in members) / 1000
+        what = (f"matched group of {len(members)} {size[0].upper()}MOS on gate {extracted.name_of(gate)} "
+                f"at ({corner[0]:.2f}, {corner[1]:.2f}) um")
+        names = [own_nets(extracted, first_key - second_key), own_nets(extracted, second_key - first_key)]
+        if names[0] == names[1]:
+            names = ["first", "second"]
+        failures += compare_halves(what, {names[0]: [box for mos in first for box in gate_boxes(mos)],
+                                          names[1]: [box for mos in second for box in gate_boxes(mos)]})
+    return failures
+
+
+def own_nets(extracted, nets):
+    """A half named by the nets that only it touches."""
+    return "+".join(sorted(extracted.name_of(net) for net in nets)) or "an unnamed"
 
 
 def report(failures, gds_path, design_path):
