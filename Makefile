@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the package from this tree, so that a patched copy runs its own code
 MIKA = $(PYTHON) -m mika_sizer.cli
 
-.PHONY: all lut size draw layout signoff pytest test clean
+.PHONY: all lut size draw layout operating signoff pytest pytest-tables test clean
 
 all: signoff
 
@@ -28,20 +28,29 @@ layout:
 draw:
 	$(PYTHON) -m mika_sizer.layout draw $(DESIGN)
 
+# Compare the pair current and cmc - vbn of an operating point at every corner with the design point; a
+# corner outside the design's bounds passes only while signoff/pending lists it
+operating:
+	$(PYTHON) -m mika_sizer.operating $(DESIGN) --pending signoff/pending
+
 signoff: lut size layout
 	signoff run signoff/cds_column.toml
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not tables" tests
+
+# Tests that need the tables and the design point of the bundled specification
+pytest-tables:
+	$(PYTHON) -m pytest -q -m tables tests
 
 # Run the unit tests, build everything from source and sign off
 test:
 	@start=$$(date +%s); \
 	status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not tables" tests || status=1; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -eq 0 ]; then \
-	  for step in lut size layout; do \
+	  for step in lut size pytest-tables layout operating; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || { status=1; break; }; \
 	    echo "$$step: $$(( $$(date +%s) - begin )) s"; \

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {ac bench of ota} -820 -500 0 0 0.6 0.6 {}
-T {Open loop with 1 pF on each output. The inductors close the DC loops and open above a few hertz.} -820 -460 0 0 0.3 0.3 {}
+T {Open loop with cload on each output. cload, iref, vicm and vocm are deck parameters set from the specification. The inductors close the DC loops and open above a few hertz.} -820 -460 0 0 0.3 0.3 {}
 T {supplies and reference} -820 -420 0 0 0.4 0.4 {}
 T {input DC feedback and AC stimulus} -820 -140 0 0 0.4 0.4 {}
 T {CMFB steady state} -820 280 0 0 0.4 0.4 {}
@@ -28,7 +28,7 @@ C {lab_pin.sym} -780 -310 0 1 {name=l11 sig_type=std_logic lab=0}
 C {vsource.sym} -620 -340 0 0 {name=Vground value=0 savecurrent=false}
 C {lab_pin.sym} -620 -370 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 -310 0 1 {name=l13 sig_type=std_logic lab=0}
-C {isource.sym} -460 -340 0 0 {name=Iref value=10u}
+C {isource.sym} -460 -340 0 0 {name=Iref value=\{iref\}}
 C {lab_pin.sym} -460 -370 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -460 -310 0 1 {name=l15 sig_type=std_logic lab=ibias}
 C {bsource.sym} -780 -40 0 0 {name=Bfbp VAR=V FUNC="\{vicm\} - (v(outp) - v(outn))/2"}
@@ -61,15 +61,13 @@ C {lab_pin.sym} -780 410 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {ind.sym} -540 380 0 0 {name=Lcm value=1T}
 C {lab_pin.sym} -540 350 0 1 {name=l34 sig_type=std_logic lab=cmset}
 C {lab_pin.sym} -540 410 0 1 {name=l35 sig_type=std_logic lab=cmc}
-C {capa.sym} 320 -40 0 0 {name=Cloadp value=1p}
+C {capa.sym} 320 -40 0 0 {name=Cloadp value=\{cload\}}
 C {lab_pin.sym} 320 -70 0 1 {name=l36 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 -10 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {capa.sym} 480 -40 0 0 {name=Cloadn value=1p}
+C {capa.sym} 480 -40 0 0 {name=Cloadn value=\{cload\}}
 C {lab_pin.sym} 480 -70 0 1 {name=l38 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 480 -10 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {code_shown.sym} 300 120 0 0 {name=measures only_toplevel=true value="
-.param vicm=0.65
-.param vocm=\{vdd/2\}
 .control
 op
 let idd_ua = -i(vsupply)*1e6

@@ -149,3 +149,73 @@ Runs of ``bash .ci/run`` on a clean clone and a random draw of planted faults ga
      - serious
      - The layout check finds the halves of the input pair from the drawn devices whose gates reach the labels ``inp`` and ``inn``, and the halves of every other group of one size and one gate net that splits into two equal classes of two or more devices, and fails when two centroids lie more than 0.1 um apart.
      - ``tests/test_layout.py`` (centroids just inside and just past the tolerance with each half on the left, a drawing with no pair devices, pair rows side by side, a sink group side by side), and the planted fault ``pair_not_common_centroid`` in ``signoff/cds_column.toml``, caught by the layout check.
+
+Findings on the sizer's predictions
+-----------------------------------
+
+Operating points of the first OTA, specifications other than the bundled one and a reading of the sizing search gave the findings below, together with findings 14 and 16 of the plan's second review round. The figures of the present design come from the run of ``bash .ci/run`` on a clean clone on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 16
+     - predictions too high
+     - The first design point predicted 55.7 dB and 85.6 MHz at ss against 53.5 dB and 63.4 MHz extracted. The pair's signal current divides at the folding node (a share of 0.83 at ss), the pair ran short of its sized current, and the prediction used the designed currents and VDS budgets.
+     - serious
+     - The gain and the unity-gain frequency take the folding-node share, and every device sits at its operating point solved from ``ibias`` at each corner, with the folding pole and the output capacitance from the tables.
+     - ``tests/test_sizing_search.py::test_fold_share_against_hand_calculation``. The present design is predicted 4 to 6 % high in unity-gain frequency and 9 to 12 % low in linear gain at every corner (``prediction:`` rows in ``signoff/pending``).
+   * - 17
+     - predictions made before quantisation
+     - With the PMOS cascode length halved in ``design_point()``, ``size`` still printed the old gain while the layout lost 4 dB.
+     - serious
+     - The search writes each finalist's devices and predicts from the devices as written, found by their names.
+     - ``tests/test_sizing_tables.py::test_predictions_come_from_the_written_devices`` and ``test_a_shorter_cascode_changes_the_prediction``.
+   * - 18
+     - testbench ignores the specification
+     - The ``ac`` testbench put 1 pF on each output and 10 uA into ``ibias`` whatever the specification said, so a 0.5 pF design read 75.6 MHz against its own 140 MHz.
+     - serious
+     - The ``ac`` body takes ``cload``, ``iref``, ``vicm`` and ``vocm`` as ``.param`` lines written from the specification, and ``design_point.rst`` names the load it used.
+     - ``tests/test_benches.py`` (a 2 pF specification gives ``.param cload=2p``, and a body using a parameter without its ``.param`` fails).
+   * - 19
+     - supply current never held
+     - ``ibias_ua: 1000`` gave a design at 1117 uA, and a current limit below the least design gave exit 0.
+     - serious
+     - The search holds the supply-current target, which is no looser than the limit, at the worst corner, and a refusal names the target that blocks and the best figure reached.
+     - ``tests/test_sizing_tables.py::test_current_limit_below_the_least_current_is_refused``, ``tests/test_sizing_search.py`` (targets just inside and past, worst corners in both orders).
+   * - 20
+     - refusal names the wrong target
+     - A 1 mV offset specification was refused for gain, offset and phase margin while the feedback-factor floor blocked it, and the floor was checked at ss alone.
+     - minor
+     - The floor is held at every corner, and the refusal names the first missed target of the candidate that came furthest.
+     - ``tests/test_sizing_search.py::test_refusal_names_the_blocking_target_and_best_figure`` and ``test_refusal_prefers_the_furthest_stage``.
+   * - 21
+     - search untested
+     - Swapping ``min`` and ``max`` where the search picks its worst corner left every test passing.
+     - serious
+     - The worst corner is picked by one function, ``sizing.worst``.
+     - ``tests/test_sizing_search.py::test_worst_picks_least_and_greatest_in_both_orders`` and the target tests in both orders.
+   * - 22
+     - ranges not checked
+     - ``vicm_v: 3.0`` passed and failed deep in the sizing, and ``ugf_mhz: {min: -50}`` was accepted.
+     - minor
+     - Every limit is range-checked, ``vicm_v`` and ``vocm`` are held below the lowest supply less the sources' 0.25 V, and ``size`` refuses a ``vicm_v`` that leaves the pair no headroom, naming it.
+     - ``tests/test_specification.py`` (values just past each range), ``tests/test_sizing_tables.py::test_low_input_common_mode_names_vicm``.
+   * - 23
+     - output common-mode drift (second round, finding 14)
+     - The CMFB settles the outputs at ``vocm + (cmc - vbn)``, and the sinks carry the difference of two mirrored currents, so a few percent of mirror error became 23 to 42 mV.
+     - serious
+     - The vbp diode and the feed of the vbn diode sit under PMOS cascodes on ``vbpc`` at the sources' VDS, MNB1 sits under four replicas of the pair so its error tracks the tail's, every mirror shares its reference's finger width, and the feed of the vbn diode has its own finger count so that the diode's current per finger equals the sinks'. The sizing predicts ``cmc - vbn`` at every corner and holds it to 15 mV.
+     - ``python3 -m mika_sizer.operating build/cds_column`` in CI: 2.3 to 9.1 mV simulated over the five corners against 5.3 to 12.6 mV predicted.
+   * - 24
+     - the tail runs short (second round, finding 16)
+     - The tail ran 8 % short at ss, because its fingers were narrower than its reference's and it sat at another VDS.
+     - serious
+     - The tail and its reference share one finger width, and the tail's finger count is the least one not below the pair's current at the typical corner's solved gain.
+     - ``python3 -m mika_sizer.operating build/cds_column`` in CI: within 2.1 % of the sized 40.45 uA at tt, ss and ff. At ss_cold (-6.9 %) and ff_hot (+3.4 %) the tail's drain moves with the input common mode while the reference diode does not, and both corners stay listed (``operating:pair_current:``).

@@ -9,6 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from . import specification
 from .xschem import XschemError, run_xschem, tcl_word, xschem_command
 
 BENCH_FOLDER = Path(__file__).resolve().parent.parent / "benches"
@@ -17,6 +18,7 @@ BENCHES = {
         "title": "* ac bench of ota: open-loop gain, unity-gain frequency and supply current",
         "instances": {"xdut": ("ota", "inp inn outp outn cmc vbn ibias vdd vss")},
         "figures": ("gain_db", "ugf_mhz", "idd_ua"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
     },
 }
 CONDITIONS = (
@@ -49,6 +51,18 @@ def check_body(text, bench):
             raise XschemError(f"the {bench} body deck holds {what}: {match[0].strip()}")
     if "{vdd}" not in text:
         raise XschemError(f"the {bench} body deck does not feed its supply from {{vdd}}")
+
+    # Read the stage from deck parameters, each set once
+    for name in BENCHES[bench]["parameters"]:
+        used = re.search(rf"\{{[^{{}}]*\b{name}\b[^{{}}]*\}}", text, re.IGNORECASE)
+        given = len(re.findall(rf"(?im)^\s*\.param\b.*\b{name}\s*=", text))
+        if not used:
+            raise XschemError(f"the {bench} body deck never uses {{{name}}}, so the schematic fixes it")
+        if not given:
+            raise XschemError(f"the {bench} body deck uses {used[0]} without a .param of {name}")
+        if given > 1:
+            raise XschemError(f"the {bench} body deck sets {name} in {given} .param lines, not one")
+
     lines = [line for line in text.replace("\n+", " ").splitlines() if line.strip()]
     if not lines or lines[-1].strip().lower() != ".end":
         raise XschemError(f"the {bench} body deck does not end in .end, so it was cut off")
@@ -66,10 +80,23 @@ def check_body(text, bench):
             raise XschemError(f"the {bench} body deck still defines {cell}")
 
 
-def netlist(bench, design_dir, command=None):
+def parameter_lines(bench, parameters):
+    lines = []
+    for name, value in parameters.items():
+        if name not in BENCHES[bench]["parameters"]:
+            raise ValueError(f"bench {bench} takes no parameter {name!r} "
+                             f"(known: {', '.join(BENCHES[bench]['parameters'])})")
+        if not isinstance(value, str) or not value or re.search(r"\s", value):
+            raise ValueError(f"parameter {name} of bench {bench} must be one word of SPICE, not {value!r}")
+        lines.append(f".param {name}={value}\n")
+    return "".join(lines)
+
+
+def netlist(bench, design_dir, command=None, parameters=None):
     """Netlist benches/BENCH.sch into the body deck DESIGN_DIR/benches/BENCH.spice."""
     if bench not in BENCHES:
         raise ValueError(f"no bench named {bench!r} (known: {', '.join(BENCHES)})")
+    params = parameter_lines(bench, parameters or {})
     source = BENCH_FOLDER / f"{bench}.sch"
     if not source.is_file():
         raise ValueError(f"bench schematic {source} is missing")
@@ -92,7 +119,13 @@ def netlist(bench, design_dir, command=None):
         # Drop the cells, since every path supplies its own
         body = text.split("\n", 1)[1] if text.startswith("** sch_path:") else text
         body = drop_subcircuits(body, cells(bench))
-        deck = f"{BENCHES[bench]['title']}\n* Netlisted by xschem from benches/{bench}.sch with: {command}\n{body}"
+
+        # Refuse a stage parameter that the schematic sets, since the specification sets it
+        for line in re.findall(r"(?im)^\s*\.param\b.*$", body):
+            if any(re.search(rf"(?i)\b{parameter}\s*=", line) for parameter in BENCHES[bench]["parameters"]):
+                raise XschemError(f"benches/{bench}.sch sets a parameter of the stage itself: {line.strip()}")
+        deck = (f"{BENCHES[bench]['title']}\n* Netlisted by xschem from benches/{bench}.sch with: {command}\n"
+                f"{params}{body}")
         check_body(deck, bench)
 
         (work / name).write_text(deck)
@@ -104,13 +137,14 @@ def netlist(bench, design_dir, command=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m mika_sizer.benches BENCH DESIGN_DIR", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m mika_sizer.benches BENCH DESIGN_DIR SPECIFICATION", file=sys.stderr)
         return 2
     command = shlex.join(["python3", "-m", "mika_sizer.benches", *argv])
-    print(f"netlisting bench {argv[0]} against {argv[1]}")
+    print(f"netlisting bench {argv[0]} against {argv[1]} with the stage of {argv[2]}")
     try:
-        path = netlist(argv[0], argv[1], command)
+        parameters = specification.bench_parameters(specification.load(argv[2]))
+        path = netlist(argv[0], argv[1], command, parameters)
     except (OSError, ValueError, XschemError, subprocess.TimeoutExpired) as error:
         print(f"mika_sizer.benches: {error}", file=sys.stderr)
         return 1

@@ -30,16 +30,27 @@ def report(point):
              f"{device['d']} {device['g']} {device['s']} {device['b']}", device["reason"]]
             for device in point["devices"]]
     lines += [_table(rows, ["name", "model", "W (um)", "L (um)", "fingers", "d g s b", "reason"]), ""]
+    stage = point["stage"]
     lines += ["Predictions", "-----------", "",
-              "The unity-gain frequency is predicted for the ``ac`` testbench (1 pF on each output) "
-              "and with the CMFB capacitors added. The phase margin is that of the x1 loop.", ""]
+              f"Every figure is predicted from the devices as written above, each solved from ibias at its corner. "
+              f"The unity-gain frequency is predicted for the ``ac`` testbench ({stage['load_pf']:g} pF on each "
+              f"output, the specification's load) and with the CMFB's {stage['cmfb_pf']:g} pF added. The phase margin "
+              f"and the feedback factor are those of the x1 loop. The sized pair current is "
+              f"{point['currents_ua']['input']:.2f} uA a side.", ""]
     rows = []
     for name, result in point["predictions"].items():
         rows.append([name, f"{result['gain_db']:.1f}", f"{result['ugf_mhz']:.1f}",
                      f"{result['ugf_with_cmfb_mhz']:.1f}", f"{result['crossover_mhz']:.1f}",
-                     f"{result['pm_deg']:.1f}", f"{result['fold_pole_mhz']:.0f}", f"{result['idd_ua']:.0f}"])
+                     f"{result['pm_deg']:.1f}", f"{result['feedback_factor']:.3f}", f"{result['fold_pole_mhz']:.0f}",
+                     f"{result['idd_ua']:.0f}", f"{result['pair_current_ua']:.2f}", f"{result['cmc_vbn_mv']:.1f}"])
     lines += [_table(rows, ["corner", "gain (dB)", "UGF (MHz)", "UGF with CMFB (MHz)", "x1 crossover (MHz)",
-                            "PM (deg)", "folding pole (MHz)", "IDD (uA)"]), ""]
+                            "PM (deg)", "feedback factor", "folding pole (MHz)", "IDD (uA)", "pair current (uA)",
+                            "cmc - vbn (mV)"]), ""]
+    lines += ["Targets", "-------", "", "Each target is held at the worst corner of the predictions.", ""]
+    rows = [[row["name"], f"{'at least' if row['sense'] == 'min' else 'at most'} {row['bound']:.4g} {row['unit']}",
+             f"{row['value']:.4g} {row['unit']}", row["corner"], "met" if row["holds"] else "missed"]
+            for row in point["targets"]]
+    lines += [_table(rows, ["target", "bound", "worst", "corner", "state"]), ""]
     lines += ["Offset budget", "-------------", "",
               f"Predicted sigma {point['offset']['sigma_mv']:.2f} mV at the typical corner against a design "
               f"target of {point['offset']['target_mv']:.2f} mV.", ""]
@@ -50,34 +61,31 @@ def report(point):
 
 
 def build(spec, lut_dir, command, log=print):
-    """Size the OTA and return its design point."""
+    """Size the OTA and return its design point, predicted from the devices as written."""
     tables = sizing.Tables(lut_dir, spec)
     coefficients = sizing.load_coefficients(Path(lut_dir) / "mismatch.json", spec)
-    log("size: input pair, loads and cascodes")
+    log("size: input pair, loads, cascodes and bias network")
     best = sizing.size_ota(spec, tables, coefficients, log=log)
-    log("size: bias network")
-    bias = sizing.size_bias(spec, tables, best)
-    devices, rows = sizing.design_point(spec, best, bias)
-    bias_current = spec.stage["ibias_ua"] + 4 * sizing.BIAS_CURRENT_UA
-    predictions = {}
-    for name, result in best["analysis"].items():
-        predictions[name] = dict(result, idd_ua=bias_current + 2e6 * (best["input_current"] + best["cascode_current"]))
+    stage = spec.stage
     return {
         "cell": "ota",
         "ports": list(sizing.PORTS),
         "command": command,
         "specification": str(spec.path),
         "lut": str(lut_dir),
+        "stage": {"load_pf": stage["load_pf"], "cmfb_pf": stage["cmfb_cc_pf"] + stage["cmfb_cs_pf"],
+                  "ibias_ua": stage["ibias_ua"], "vicm_v": stage["vicm_v"], "vocm": stage["vocm"]},
         "currents_ua": {"input": best["input_current"] * 1e6, "cascode": best["cascode_current"] * 1e6,
-                        "source": (best["input_current"] + best["cascode_current"]) * 1e6,
-                        "tail": bias["tail"]["current"] * 1e6, "bias_branches": bias_current},
+                        "source": best["source_current"] * 1e6, "tail": 2 * best["input_current"] * 1e6,
+                        "bias_branches": 5 * stage["ibias_ua"]},
         "load_pf": best["load_cap"] * 1e12,
         "gm_needed_us": best["gm_needed"] * 1e6,
         "offset": {"sigma_mv": best["offset_mv"], "target_mv": spec.targets["offset_sigma_mv"],
                    "terms": best["offset_terms"]},
-        "predictions": predictions,
-        "devices": devices,
-        "rows": rows,
+        "targets": best["targets"],
+        "predictions": best["analysis"],
+        "devices": best["devices"],
+        "rows": best["layout_rows"],
     }
 
 
@@ -98,7 +106,7 @@ def run(spec_path, out_dir, lut_dir, log=print):
         xschem.write_cell(point, work, command=command)
         for bench in BENCHES:
             log(f"size: body deck of bench {bench}")
-            benches.netlist(bench, work, command=command)
+            benches.netlist(bench, work, command=command, parameters=specification.bench_parameters(spec))
         (work / "benches" / "README").write_text(
             f"Body decks netlisted by xschem from benches/*.sch by {command}\n")
 

@@ -53,18 +53,19 @@ STAGE_KEYS = {
     "sampling_pf": (0.01, 100.0),
     "feedback_pf": (0.01, 100.0),
     "ibias_ua": (0.1, 1000.0),
-    "vicm_v": (0.0, 3.3),
     "swing_vpp": (0.0, 3.3),
     "cmfb_cc_pf": (0.0, 10.0),
     "cmfb_cs_pf": (0.0, 10.0),
 }
+
+# Side and range of each limit, a low bound of None meaning above zero
 LIMIT_KEYS = {
-    "dc_gain_db": "min",
-    "ugf_mhz": "min",
-    "phase_margin_deg": "min",
-    "cmfb_phase_margin_deg": "min",
-    "offset_sigma_mv": "max",
-    "supply_current_ua": "max",
+    "dc_gain_db": ("min", 0.0, 120.0),
+    "ugf_mhz": ("min", None, 10000.0),
+    "phase_margin_deg": ("min", 0.0, 90.0),
+    "cmfb_phase_margin_deg": ("min", 0.0, 90.0),
+    "offset_sigma_mv": ("max", None, 100.0),
+    "supply_current_ua": ("max", None, 100000.0),
 }
 TARGET_KEYS = {
     "dc_gain_db": (0.0, 120.0),
@@ -76,6 +77,9 @@ TARGET_KEYS = {
     "feedback_factor_min": (0.05, 1.0),
 }
 
+# The input and output common modes must leave the PMOS sources this much VDS at the lowest supply
+SOURCE_VDS_V = 0.25
+
 
 def _number(value, where, low=None, high=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -83,6 +87,23 @@ def _number(value, where, low=None, high=None):
     if low is not None and not low <= value <= high:
         raise SpecError(f"{where} = {value} is outside {low} to {high}")
     return float(value)
+
+
+def _positive(value, where, high, reason=""):
+    value = _number(value, where)
+    if not 0.0 < value <= high:
+        raise SpecError(f"{where} = {value:g} must lie above 0 and at most {high:g}{reason}")
+    return value
+
+
+def _common_mode(value, where, supply):
+    high = round(supply["min_v"] - SOURCE_VDS_V, 9)
+    return _positive(value, where, high, f" V, supply.min_v {supply['min_v']:g} V less {SOURCE_VDS_V:g} V "
+                                         f"of VDS for the PMOS sources")
+
+
+def _spice_value(value, suffix=""):
+    return f"{value:.12g}{suffix}"
 
 
 def _mapping(data, key, where):
@@ -173,21 +194,24 @@ def parse(data, path=Path("<specification>")):
 
     # stage
     stage = _mapping(data, "stage", where)
-    _unknown(stage, set(STAGE_KEYS) | {"vocm"}, f"{where}: stage")
+    _unknown(stage, set(STAGE_KEYS) | {"vicm_v", "vocm"}, f"{where}: stage")
     for key, (low, high) in STAGE_KEYS.items():
         stage[key] = _number(stage.get(key), f"stage.{key}", low, high)
-    vocm = stage.get("vocm")
-    if vocm != "half_supply":
-        _number(vocm, "stage.vocm", 0.0, supply["max_v"])
+    stage["vicm_v"] = _common_mode(stage.get("vicm_v"), "stage.vicm_v", supply)
+    if stage.get("vocm") != "half_supply":
+        _common_mode(stage.get("vocm"), "stage.vocm", supply)
 
     # limits and targets
     limits = _mapping(data, "limits", where)
     _unknown(limits, LIMIT_KEYS, f"{where}: limits")
-    for key, side in LIMIT_KEYS.items():
+    for key, (side, low, high) in LIMIT_KEYS.items():
         entry = limits.get(key)
         if not isinstance(entry, dict) or set(entry) != {side}:
             raise SpecError(f"{where}: limits.{key} must be {{{side}: number}}")
-        _number(entry[side], f"limits.{key}.{side}")
+        if low is None:
+            _positive(entry[side], f"limits.{key}.{side}", high)
+        else:
+            _number(entry[side], f"limits.{key}.{side}", low, high)
     targets = _mapping(data, "targets", where)
     _unknown(targets, TARGET_KEYS, f"{where}: targets")
     for key, (low, high) in TARGET_KEYS.items():
@@ -205,3 +229,14 @@ def parse(data, path=Path("<specification>")):
                          nmos=devices["nmos"], pmos=devices["pmos"], supply=supply,
                          temperature=temperature, corners=parsed, stage=stage, limits=limits,
                          targets=targets, raw=data)
+
+
+def bench_parameters(spec):
+    """Deck parameters of the benches, as SPICE value text, in the order of the .param lines."""
+    vocm = spec.stage["vocm"]
+    return {
+        "cload": _spice_value(spec.stage["load_pf"], "p"),
+        "iref": _spice_value(spec.stage["ibias_ua"], "u"),
+        "vicm": _spice_value(spec.stage["vicm_v"]),
+        "vocm": "{vdd/2}" if vocm == "half_supply" else _spice_value(float(vocm)),
+    }

@@ -30,7 +30,7 @@ def _write(tmp_path, data):
 
 def test_bundled_specification_loads():
     spec = specification.load(SPEC)
-    assert [corner.name for corner in spec.corners] == ["tt", "ss", "ff"]
+    assert [corner.name for corner in spec.corners] == ["tt", "ss", "ff", "ss_cold", "ff_hot"]
     assert spec.corner("ss").vdd == 1.08
     assert spec.vocm(1.2) == pytest.approx(0.6)
 
@@ -44,8 +44,12 @@ def test_limits_equal_the_signoff_limits():
 
 
 def test_corners_equal_the_signoff_corners():
+    config = ROOT / "signoff" / "cds_column.toml"
     corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    for corner in specification.load(SPEC).corners:
+    corners.update({corner["name"]: corner for corner in tomllib.loads(config.read_text())["corner"]})
+    sized = specification.load(SPEC).corners
+    assert sorted(corner.name for corner in sized) == sorted(corners)
+    for corner in sized:
         assert corners[corner.name]["vdd"] == corner.vdd
         assert corners[corner.name]["temp"] == corner.temp
         assert corner.section == f"mos_{corners[corner.name]['process']}"
@@ -118,3 +122,123 @@ def test_size_without_tables_leaves_nothing(tmp_path, capsys):
     error = capsys.readouterr().err.strip().splitlines()
     assert status != 0 and "table not found" in error[0]
     assert list((tmp_path / "out").iterdir()) == []
+
+
+# Ranges of the limits
+
+def _limit(key, side, value, target=None):
+    def change(data):
+        data["limits"][key] = {side: value}
+        if target is not None:
+            data["targets"][key] = target
+    return change
+
+
+# Each limit just inside and just outside both ends of its range; a tight limit also moves its target
+LIMIT_EDGES = [
+    ("dc_gain_db", "min", 0, None, -0.001),
+    ("dc_gain_db", "min", 120, 120, 120.001),
+    ("ugf_mhz", "min", 0.001, None, 0),
+    ("ugf_mhz", "min", 10000, 10000, 10000.001),
+    ("phase_margin_deg", "min", 0, None, -0.001),
+    ("phase_margin_deg", "min", 90, None, 90.001),
+    ("cmfb_phase_margin_deg", "min", 0, None, -0.001),
+    ("cmfb_phase_margin_deg", "min", 90, None, 90.001),
+    ("offset_sigma_mv", "max", 0.01, 0.01, 0),
+    ("offset_sigma_mv", "max", 100, None, 100.001),
+    ("supply_current_ua", "max", 0.1, 0.1, 0),
+    ("supply_current_ua", "max", 100000, None, 100000.001),
+]
+
+
+@pytest.mark.parametrize("key, side, inside, target, outside", LIMIT_EDGES)
+def test_limit_range_edges(tmp_path, key, side, inside, target, outside):
+    print(f"limits.{key}.{side}: {inside} inside, {outside} outside")
+    spec = specification.load(_write(tmp_path, _edit(_limit(key, side, inside, target))))
+    assert spec.limits[key][side] == inside
+    with pytest.raises(SpecError, match=rf"^limits\.{key}\.{side} = ") as error:
+        specification.load(_write(tmp_path, _edit(_limit(key, side, outside, target))))
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("key, side, target", [("offset_sigma_mv", "max", 0.01), ("supply_current_ua", "max", 0.1)])
+def test_limit_just_above_zero(tmp_path, key, side, target):
+    # No target may lie under the lowest of its range, so the target check refuses what the range check passed
+    print(f"limits.{key}.{side} = 0.001 passes its range and fails only on its target {target}")
+    with pytest.raises(SpecError, match=rf"targets\.{key} is above its limit"):
+        specification.load(_write(tmp_path, _edit(_limit(key, side, 0.001, target))))
+
+
+def test_negative_ugf_limit_is_refused(tmp_path):
+    print("limits.ugf_mhz.min = -50")
+    with pytest.raises(SpecError) as error:
+        specification.load(_write(tmp_path, _edit(_limit("ugf_mhz", "min", -50))))
+    assert str(error.value).startswith("limits.ugf_mhz.min = -50 ")
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("value", ["fifty", None, True, [52], float("nan"), float("inf")])
+def test_garbled_limit_is_refused(tmp_path, value):
+    print(f"limits.dc_gain_db.min = {value!r}")
+    with pytest.raises(SpecError, match=r"^limits\.dc_gain_db\.min "):
+        specification.load(_write(tmp_path, _edit(_limit("dc_gain_db", "min", value))))
+
+
+# Common modes against the supply
+
+@pytest.mark.parametrize("key", ["vicm_v", "vocm"])
+@pytest.mark.parametrize("value, good", [(0.001, True), (0, False), (-0.1, False), (0.83, True), (0.831, False),
+                                         (3.0, False)])
+def test_common_mode_against_the_lowest_supply(tmp_path, key, value, good):
+    print(f"stage.{key} = {value} at supply.min_v 1.08 V: {'passes' if good else 'fails'}")
+    path = _write(tmp_path, _edit(lambda data: data["stage"].__setitem__(key, value)))
+    if good:
+        assert specification.load(path).stage[key] == value
+        return
+    with pytest.raises(SpecError) as error:
+        specification.load(path)
+    message = str(error.value)
+    assert message.startswith(f"stage.{key} = ") and "supply.min_v 1.08 V" in message and "\n" not in message
+
+
+@pytest.mark.parametrize("vicm, good", [(0.6, True), (0.65, False)])
+def test_common_mode_follows_the_supply(tmp_path, vicm, good):
+    def change(data):
+        data["supply"]["min_v"] = 0.85
+        data["corners"][1]["vdd"] = 0.85
+        data["stage"]["vicm_v"] = vicm
+    print(f"stage.vicm_v = {vicm} at supply.min_v 0.85 V: {'passes' if good else 'fails'}")
+    path = _write(tmp_path, _edit(change))
+    if good:
+        assert specification.load(path).stage["vicm_v"] == vicm
+        return
+    with pytest.raises(SpecError, match=r"^stage\.vicm_v = 0\.65 .*at most 0\.6 V, supply\.min_v 0\.85 V"):
+        specification.load(path)
+
+
+@pytest.mark.parametrize("key, value", [("vicm_v", "0.65 V"), ("vicm_v", None), ("vocm", "half"), ("vocm", None)])
+def test_garbled_common_mode_is_refused(tmp_path, key, value):
+    print(f"stage.{key} = {value!r}")
+    with pytest.raises(SpecError, match=rf"^stage\.{key} must be a number"):
+        specification.load(_write(tmp_path, _edit(lambda data: data["stage"].__setitem__(key, value))))
+
+
+# Bench parameters
+
+def test_bench_parameters_of_the_bundled_specification():
+    parameters = specification.bench_parameters(specification.load(SPEC))
+    print(f"bundled specification: {parameters}")
+    assert list(parameters.items()) == [("cload", "1p"), ("iref", "10u"), ("vicm", "0.65"), ("vocm", "{vdd/2}")]
+
+
+def test_bench_parameters_follow_the_stage(tmp_path):
+    def change(data):
+        data["stage"].update(load_pf=2.0, ibias_ua=20, vicm_v=0.5, vocm=0.55)
+    parameters = specification.bench_parameters(specification.load(_write(tmp_path, _edit(change))))
+    print(f"2 pF, 20 uA, 0.5 V, 0.55 V: {parameters}")
+    assert parameters == {"cload": "2p", "iref": "20u", "vicm": "0.5", "vocm": "0.55"}
+
+    parameters = specification.bench_parameters(specification.load(_write(tmp_path, _edit(
+        lambda data: data["stage"].update(load_pf=0.5, ibias_ua=12.5, vicm_v=0.725)))))
+    print(f"0.5 pF, 12.5 uA, 0.725 V: {parameters}")
+    assert parameters == {"cload": "0.5p", "iref": "12.5u", "vicm": "0.725", "vocm": "{vdd/2}"}

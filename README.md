@@ -23,7 +23,7 @@ Run the main job on the bundled specification (tables, sizing, layout and sign-o
 pip install -e ".[test]" && make all
 ```
 
-Run the tests (pytest, then tables, netlists and layouts built from source and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
+Run the tests (pytest, then tables and the design point built from source, the tests that need them, the layout, the operating-point check and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
 
 ```
 pip install -e ".[test]" && make test
@@ -43,7 +43,11 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 
 Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
 
-`lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency at ss with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at the corner with the least gm/gds, the folding pole from the x1 crossover, then the bias network. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
+`size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The `ac` body takes the load, the reference current and both common modes from the specification as `.param` lines.
+
+`python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
+
+`lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at every corner, the folding pole from the x1 crossover, then the bias network, whose mirrors share their references' finger widths. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
 
 ## Sign-off
 
@@ -53,7 +57,7 @@ Every command prints its progress, exits non-zero with one line on a missing, ga
 
 | folder | contents |
 | --- | --- |
-| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `design`, `xschem`, `benches` |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `design`, `xschem`, `benches`, `operating` |
 | `mika_sizer/layout/` | KLayout scripts that draw `ota` and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
