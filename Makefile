@@ -34,7 +34,7 @@ operating:
 	$(PYTHON) -m mika_sizer.operating $(DESIGN) --pending signoff/pending
 
 signoff: lut size layout
-	signoff run signoff/cds_column.toml
+	signoff run signoff/cds_column.toml -D design=$(DESIGN)
 
 pytest:
 	$(PYTHON) -m pytest -q -m "not tables" tests
@@ -58,7 +58,7 @@ test:
 	fi; \
 	if [ $$status -eq 0 ]; then \
 	  begin=$$(date +%s); \
-	  signoff run signoff/cds_column.toml || status=1; \
+	  signoff run signoff/cds_column.toml -D design=$(DESIGN) || status=1; \
 	  echo "signoff run: $$(( $$(date +%s) - begin )) s"; \
 	fi; \
 	echo "== signoff/pending"; cat signoff/pending; \

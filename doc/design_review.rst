@@ -219,3 +219,37 @@ Operating points of the first OTA, specifications other than the bundled one and
      - serious
      - The tail and its reference share one finger width, and the tail's finger count is the least one not below the pair's current at the typical corner's solved gain.
      - ``python3 -m mika_sizer.operating build/cds_column`` in CI: within 2.1 % of the sized 40.45 uA at tt, ss and ff. At ss_cold (-6.9 %) and ff_hot (+3.4 %) the tail's drain moves with the input common mode while the reference diode does not, and both corners stay listed (``operating:pair_current:``).
+
+Findings on outputs and the design folder
+-----------------------------------------
+
+The commands were tried as a new user would, in a fresh clone with an empty HOME, and finding 15 of the plan's second review round was read against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 25
+     - outputs that destroy a user's files
+     - ``mika-sizer size specs/cds_column.yaml -o specs`` deleted the specification itself, ``-o README.md`` deleted the README, a rerun removed a file placed in the design folder by the user, and design folders were created with mode 0700.
+     - serious
+     - A folder made by ``size`` or ``lut`` holds a marker ``.mika-sizer`` naming the command. Every command refuses an output path that exists and is not its own folder, and ``size`` refuses its own folder while it holds a file that mika-sizer did not write. Design folders get mode 0755 under the usual umask.
+     - ``tests/test_cli.py`` (``-o`` onto the input, onto a foreign folder, onto a design folder holding a user's file, a clean rerun, the folder mode).
+   * - 26
+     - the design folder the user names (second round, finding 15)
+     - ``mika-sizer signoff DIR`` signed off ``build/cds_column`` whatever DIR was, and reported "1 passed" for LVS with a garbled ``design.json`` in DIR.
+     - serious
+     - ``signoff/cds_column.toml`` takes the design folder from ``[vars] design``, used in every cell, bench, fault build and check command, and ``mika-sizer signoff DIR`` runs ``signoff run signoff/cds_column.toml -D design=DIR``. DIR must be a relative design folder under ``build/``.
+     - ``tests/test_cli.py`` (an absolute DIR, a DIR outside ``build/``, a folder that is no design folder and a garbled ``design.json`` refused, and the ``-D design=DIR`` call). ``mika-sizer signoff build/second`` on a 1.5 pF design reported that design's 78.06 MHz and 181.3 uA at ss, and left ``build/cds_column`` unchanged.
+   * - 27
+     - tables that lose work
+     - A ``lut`` run on one device overwrote a full ``mismatch.json``, tables were written one file at a time, a truncated table gave a 35-line traceback, Ctrl-C gave a 31-line traceback, and the worker count ignored the CPU affinity.
+     - serious
+     - ``lut`` writes its whole folder and renames it into place when complete, carrying over the tables and fits that a subset run does not rebuild. One table reader serves ``lut`` and ``size``, every error is one line on stderr, Ctrl-C ends with one line and exit 130, and the worker count follows the CPUs that the process may use.
+     - ``tests/test_lut.py``, ``tests/test_sizing.py``, ``tests/test_ngspice.py``. The atomic-write test fails against the in-place writer of ``tests/cases/lut/in_place_writer.patch`` applied to a copy.

@@ -2,9 +2,13 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+from mika_sizer import kit
+from mika_sizer.layout import MARKER, LayoutError, check_design_folder, folder_kind
 
 DEFAULT_LUT = Path("build/lut")
 
@@ -17,9 +21,18 @@ def _fail(message):
 def command_lut(args):
     from mika_sizer import lut
 
+    # Refuse a file or a folder that lut did not make, since lut replaces its folder whole
+    output = Path(args.output)
+    if os.path.lexists(output):
+        if not output.is_dir():
+            return _fail(f"{output} exists and is not a folder; give -o a new folder or a table folder")
+        if folder_kind(output) != "lut":
+            return _fail(f"{output} exists and is not a table folder of mika-sizer lut (no {MARKER} marker); "
+                         "give -o a new folder or a table folder")
+
     devices = [name for name in args.device.split(",") if name]
     corners = [name for name in args.corners.split(",") if name]
-    return lut.main(devices, corners, Path(args.output), args.jobs)
+    return lut.main(devices, corners, output, args.jobs)
 
 
 def command_size(args):
@@ -28,9 +41,10 @@ def command_size(args):
     from mika_sizer.specification import SpecError
     from mika_sizer.xschem import XschemError
 
+    print(f"size: tables from {args.lut}", flush=True)
     try:
         design.run(Path(args.specification), Path(args.output), Path(args.lut))
-    except (SpecError, SizingError, XschemError, ValueError) as error:
+    except (design.OutputError, SpecError, SizingError, XschemError, ValueError) as error:
         return _fail(str(error))
     return 0
 
@@ -42,22 +56,36 @@ def command_verify(args):
 def command_layout(args):
     from mika_sizer.layout.__main__ import main as layout_main
 
-    design_dir = Path(args.design)
-    if not (design_dir / "design.json").is_file():
-        return _fail(f"{design_dir}: no design.json (run mika-sizer size first)")
-    return layout_main(["build", str(design_dir)])
+    try:
+        check_design_folder(args.design)
+    except LayoutError as error:
+        return _fail(str(error))
+    return layout_main(["build", args.design])
 
 
 def command_signoff(args):
+    # Take only a relative folder under build/, because a fault build works in a copy of the project
     design_dir = Path(args.design)
-    if not (design_dir / "design.json").is_file():
-        return _fail(f"{design_dir}: no design.json (run mika-sizer size first)")
+    if design_dir.is_absolute():
+        return _fail(f"{design_dir} is absolute; give the design folder relative to the project, under build/")
+    design_dir = Path(os.path.normpath(design_dir))
+    if design_dir.parts[:1] != ("build",) or len(design_dir.parts) < 2:
+        return _fail(f"{args.design} is not under build/; a fault build works in a copy of the project, "
+                     "so the design folder must lie in build/")
+
+    # Keep to names that the build and check commands of the configuration can carry unquoted
+    if not re.fullmatch(r"[\w.+/-]+", str(design_dir)):
+        return _fail(f"{args.design}: a design folder name may hold only letters, digits and _ . + - /")
+    try:
+        check_design_folder(design_dir)
+    except LayoutError as error:
+        return _fail(str(error))
     config = Path(args.config)
     if not config.is_file():
         return _fail(f"{config}: sign-off configuration not found")
 
-    # pass the command's output and status through unchanged
-    return subprocess.call(["signoff", "run", str(config)] + args.extra)
+    # Pass the run's output and status through unchanged
+    return subprocess.call(["signoff", "run", str(config), "-D", f"design={design_dir}"] + args.extra)
 
 
 def main(argv=None):
@@ -96,7 +124,9 @@ def main(argv=None):
     signoff.set_defaults(handler=command_signoff)
 
     args = parser.parse_args(argv)
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    print(f"{args.command}: {kit.pdk_root_note()}", flush=True)
+    if not os.environ.get("PDK_ROOT"):
+        os.environ["PDK_ROOT"] = kit.DEFAULT_PDK_ROOT
     return args.handler(args)
 
 

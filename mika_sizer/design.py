@@ -2,14 +2,26 @@
 
 import json
 import os
+import secrets
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 from mika_sizer import benches, sizing, specification, xschem
+from mika_sizer.layout import MARKER, folder_kind
 
 BENCHES = ("ac",)
+
+# What a design folder may hold: the files of size, and the folders that later commands write into it
+SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice")
+SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}.spice" for bench in BENCHES)
+LAYOUT_FILES = ("ota.gds", "check.txt", "check.txt.partial")
+LATER_FOLDERS = ("layout", "operating", "views")
+
+
+class OutputError(Exception):
+    """The output path is not a design folder that size may replace."""
 
 
 def _table(rows, header):
@@ -89,17 +101,74 @@ def build(spec, lut_dir, command, log=print):
     }
 
 
+def _foreign(folder):
+    """The first entry of a design folder that mika-sizer does not write, or None."""
+    files = {MARKER, *SIZE_FILES}
+    listed = {"benches": SIZE_BENCH_FILES, "layout": LAYOUT_FILES}
+    for entry in sorted(folder.iterdir()):
+        if entry.is_symlink():
+            return entry
+        if entry.name in files:
+            if not entry.is_file():
+                return entry
+        elif entry.name in listed:
+            if not entry.is_dir():
+                return entry
+            for inner in sorted(entry.iterdir()):
+                if inner.name not in listed[entry.name] or inner.is_symlink() or not inner.is_file():
+                    return inner
+        elif entry.name not in LATER_FOLDERS or not entry.is_dir():
+            return entry
+    return None
+
+
+def check_output(out_dir):
+    """Raise OutputError unless OUT_DIR is new or a design folder of size holding only what mika-sizer wrote."""
+    out_dir = Path(out_dir)
+    if not os.path.lexists(out_dir):
+        parent = next((parent for parent in out_dir.parents if os.path.lexists(parent)), None)
+        if parent is not None and not parent.is_dir():
+            raise OutputError(f"{parent} is not a folder, so {out_dir} cannot be made in it")
+        return
+    if out_dir.is_symlink() or not out_dir.is_dir():
+        raise OutputError(f"{out_dir} exists and is not a folder; give -o a new folder or a design folder")
+    if folder_kind(out_dir) != "size":
+        raise OutputError(f"{out_dir} exists and is not a design folder of mika-sizer size (no {MARKER} marker); "
+                          "give -o a new folder or a design folder")
+    foreign = _foreign(out_dir)
+    if foreign is not None:
+        raise OutputError(f"{foreign} was not written by mika-sizer, so {out_dir} is not replaced; "
+                          "move it away or give -o another folder")
+
+
+def _new_folder(parent, stem):
+    # Make the folder with mkdir, so it takes the umask; tempfile.mkdtemp would make it 0700
+    for _ in range(100):
+        path = parent / f".{stem}-{secrets.token_hex(4)}"
+        try:
+            path.mkdir()
+        except FileExistsError:
+            continue
+        return path.resolve()
+    raise OutputError(f"no free name for a temporary folder in {parent}")
+
+
 def run(spec_path, out_dir, lut_dir, log=print):
     """mika-sizer size: write design.json, the report, schematic, symbol and netlists."""
+    out_dir = Path(out_dir)
+    check_output(out_dir)
     spec = specification.load(spec_path)
     command = "mika-sizer size " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["size"] else \
         f"mika-sizer size {spec_path} -o {out_dir}"
     point = build(spec, lut_dir, command, log=log)
 
-    out_dir = Path(out_dir)
-    out_dir.parent.mkdir(parents=True, exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix=f".{out_dir.name}-", dir=out_dir.parent)).resolve()
     try:
+        out_dir.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"{out_dir.parent}: cannot make the folder ({error.strerror})") from None
+    work = _new_folder(out_dir.parent, out_dir.name)
+    try:
+        (work / MARKER).write_text("size\n")
         (work / "design.json").write_text(json.dumps(point, indent=1) + "\n")
         (work / "design_point.rst").write_text(report(point))
         log("size: schematic, symbol and netlist by xschem")
@@ -110,12 +179,18 @@ def run(spec_path, out_dir, lut_dir, log=print):
         (work / "benches" / "README").write_text(
             f"Body decks netlisted by xschem from benches/*.sch by {command}\n")
 
-        # swap the finished folder in
+        # Check the old folder again, since the sizing took a while, then swap the finished folder in
+        check_output(out_dir)
         if out_dir.exists():
+            removed = [f"{name}/" for name in LATER_FOLDERS if (out_dir / name).exists()]
             old = Path(tempfile.mkdtemp(prefix=f".{out_dir.name}-old-", dir=out_dir.parent))
             os.replace(out_dir, old / "previous")
             os.replace(work, out_dir)
             shutil.rmtree(old, ignore_errors=True)
+            if removed:
+                names = " and ".join([", ".join(removed[:-1]), removed[-1]] if len(removed) > 1 else removed)
+                log(f"size: removed the old {names} from {out_dir}, because {'they' if len(removed) > 1 else 'it'} "
+                    "belonged to the old design point")
         else:
             os.replace(work, out_dir)
     finally:

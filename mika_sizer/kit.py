@@ -27,6 +27,14 @@ def pdk_root() -> Path:
     return root
 
 
+def pdk_root_note() -> str:
+    """Which PDK_ROOT the commands use, and whether it is the fallback."""
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        return f"PDK_ROOT={root}"
+    return f"PDK_ROOT is not set, falling back to {DEFAULT_PDK_ROOT}"
+
+
 def kit_dir() -> Path:
     return pdk_root() / KIT_NAME
 

@@ -5,7 +5,10 @@ import json
 import math
 import os
 import shlex
+import shutil
+import signal
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from mika_sizer import kit, ngspice
+from mika_sizer.layout import MARKER
 
 WIDTH_UM = 10.0
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0)
@@ -79,6 +83,10 @@ class TableError(RuntimeError):
 
 class FitError(ValueError):
     """Mismatch samples that cannot be fitted."""
+
+
+class OutputError(RuntimeError):
+    """An output folder that cannot be updated without losing what it holds."""
 
 
 def _op_vector(index, device, name):
@@ -175,11 +183,56 @@ def table_name(section, temp):
 
 # Lookup
 
-class Table:
-    """One device table with multilinear lookup on its grid."""
+def _one_line(error):
+    return " ".join(str(error).split())
 
-    def __init__(self, path, axes, arrays, meta):
-        self.path = Path(path)
+
+class Table:
+    """One device table with multilinear lookup on its grid, checked in full when read."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: table not found (run mika-sizer lut first)")
+
+        # A damaged npz raises BadZipFile, EOFError, zlib.error, ValueError, NotImplementedError, RuntimeError or
+        # TokenError, depending on where the damage lies, so every error of the read counts as unreadable
+        try:
+            data = np.load(path, allow_pickle=False)
+            if isinstance(data, np.lib.npyio.NpzFile):
+                with data:
+                    contents = {name: data[name] for name in data.files}
+        except Exception as error:
+            raise TableError(f"{path}: garbled table, unreadable ({type(error).__name__}: {_one_line(error)})") \
+                from None
+        if not isinstance(data, np.lib.npyio.NpzFile):
+            raise TableError(f"{path}: garbled table (a single array, not an npz archive)")
+
+        # Check names, axes and arrays
+        missing = [name for name in (*AXES, *QUANTITIES, "w", "device", "section", "temp", "command")
+                   if name not in contents]
+        if missing:
+            raise TableError(f"{path}: garbled table (missing {', '.join(missing)})")
+        try:
+            axes = {name: np.asarray(contents[name], dtype=float) for name in AXES}
+            arrays = {name: np.asarray(contents[name], dtype=float) for name in QUANTITIES}
+            meta = {"w": float(contents["w"]), "device": str(contents["device"]),
+                    "section": str(contents["section"]), "temp": float(contents["temp"]),
+                    "command": str(contents["command"])}
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{path}: garbled table ({_one_line(error)})") from None
+        for name, axis in axes.items():
+            if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
+                raise TableError(f"{path}: garbled table (axis {name} is not a rising list)")
+        shape = tuple(len(axes[name]) for name in AXES)
+        for name, array in arrays.items():
+            if array.shape != shape or not np.all(np.isfinite(array)):
+                raise TableError(f"{path}: garbled table ({name} has shape {array.shape} (not {shape}) "
+                                 "or values that are not finite)")
+        if not (math.isfinite(meta["w"]) and meta["w"] > 0):
+            raise TableError(f"{path}: garbled table (width {meta['w']:g} um)")
+
+        self.path = path
         self.axes = axes
         self.arrays = arrays
         self.meta = meta
@@ -188,34 +241,7 @@ class Table:
 
     @classmethod
     def load(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"{path}: table not found")
-        try:
-            with np.load(path, allow_pickle=False) as data:
-                contents = {name: data[name] for name in data.files}
-        except Exception as error:
-            raise TableError(f"{path}: unreadable table ({type(error).__name__}: {error})") from None
-        missing = [name for name in (*AXES, *QUANTITIES, "w", "device", "section", "temp", "command")
-                   if name not in contents]
-        if missing:
-            raise TableError(f"{path}: missing {', '.join(missing)}")
-        axes = {}
-        for name in AXES:
-            axis = np.asarray(contents[name], dtype=float)
-            if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
-                raise TableError(f"{path}: axis {name} is not a rising list")
-            axes[name] = axis
-        shape = tuple(len(axes[name]) for name in AXES)
-        arrays = {}
-        for name in QUANTITIES:
-            array = np.asarray(contents[name], dtype=float)
-            if array.shape != shape or not np.all(np.isfinite(array)):
-                raise TableError(f"{path}: {name} has shape {array.shape} (not {shape}) or values that are not finite")
-            arrays[name] = array
-        meta = {"w": float(contents["w"]), "device": str(contents["device"]), "section": str(contents["section"]),
-                "temp": float(contents["temp"]), "command": str(contents["command"])}
-        return cls(path, axes, arrays, meta)
+        return cls(path)
 
     def at(self, name, l, vgs, vds, vsb):
         """Value of one quantity at any point inside the grid, interpolated linearly along every axis."""
@@ -399,25 +425,184 @@ def mismatch_summary(jobs, results, pairs, command, devices):
     return report
 
 
+# Output folder
+
+def run_folder(out_dir, scratch=None):
+    """Run folders, beside the output folder unless given; never inside it, because that folder is replaced."""
+    target = Path(os.path.abspath(out_dir))
+    folder = Path(scratch) if scratch else target.with_name(f"{target.name}-runs")
+    real_target, real_folder = Path(os.path.realpath(target)), Path(os.path.realpath(folder))
+    if real_folder == real_target or real_target in real_folder.parents:
+        raise OutputError(f"{folder}: the run folders must lie outside the output folder {out_dir}")
+    return folder
+
+
+def kept_mismatch(out_dir):
+    """Device entries of the output folder's mismatch.json, each with the command that fitted it."""
+    path = Path(out_dir) / "mismatch.json"
+    if not path.exists():
+        return {}
+    try:
+        report = json.loads(path.read_text())
+        devices = report["devices"]
+        if not (isinstance(devices, dict) and all(isinstance(entry, dict) for entry in devices.values())):
+            raise TypeError("devices is not a table of device entries")
+        command = report.get("command")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise OutputError(f"{path}: garbled mismatch coefficients, so the entries of other devices cannot be kept "
+                          f"({type(error).__name__}: {_one_line(error)}); move it away and run again") from None
+    kept = {}
+    for device, entry in devices.items():
+        kept[device] = dict(entry)
+        if command and "command" not in entry:
+            kept[device]["command"] = command
+    return kept
+
+
+def carry_over(old, new):
+    """Link every file of the old folder that the new one lacks into it; returns their count."""
+    if not Path(old).is_dir():
+        return 0
+    count = 0
+    for folder, folders, names in os.walk(old):
+        relative = Path(folder).relative_to(old)
+        (Path(new) / relative).mkdir(parents=True, exist_ok=True)
+        links = [name for name in folders if (Path(folder) / name).is_symlink()]
+        for name in names + links:
+            source, destination = Path(folder) / name, Path(new) / relative / name
+            if os.path.lexists(destination):
+                continue
+            if source.is_symlink():
+                os.symlink(os.readlink(source), destination)
+            else:
+                try:
+                    os.link(source, destination)
+                except OSError:
+                    shutil.copy2(source, destination)
+            count += 1
+    return count
+
+
+def swap_in(new, target):
+    """Rename the new folder into place, moving the old one aside and removing it afterwards."""
+    # Ignore Ctrl-C while the folders change places, so that no interrupt leaves the target missing. The run is
+    # complete by then, so nothing is lost.
+    previous = signal.getsignal(signal.SIGINT) if threading.current_thread() is threading.main_thread() else None
+    if previous is not None:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        if not target.exists():
+            os.rename(new, target)
+            return
+        aside = target.with_name(f".{target.name}.old-{os.getpid()}")
+        os.rename(target, aside)
+        try:
+            os.rename(new, target)
+        except OSError:
+            os.rename(aside, target)
+            raise
+        shutil.rmtree(aside)
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGINT, previous)
+
+
+# Runs that Ctrl-C can stop
+
+def stop_runs():
+    """Kill the process group of every ngspice run started by this process."""
+    own = os.getpid()
+    name = Path(ngspice.NGSPICE).name[:15]
+    try:
+        entries = [entry for entry in Path("/proc").iterdir() if entry.name.isdigit()]
+    except OSError:
+        return
+    for entry in entries:
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+
+        # The command name stands in parentheses and may hold spaces; parent and group follow the state
+        command = stat[stat.find("(") + 1:stat.rfind(")")]
+        fields = stat[stat.rfind(")") + 2:].split()
+        pid = int(entry.name)
+        if command == name and int(fields[1]) == own and int(fields[2]) == pid:
+            try:
+                os.killpg(pid, signal.SIGKILL)
+            except OSError:
+                pass
+
+
+def run_all(jobs, workers, log=print):
+    """ngspice.run_many, with Ctrl-C stopping the runs under way and the jobs not yet started."""
+    outcome = {}
+    stopping = threading.Event()
+    finished = threading.Event()
+
+    def quiet(line):
+        if not stopping.is_set():
+            log(line)
+
+    def pool():
+        try:
+            outcome["results"] = ngspice.run_many(jobs, workers, log=quiet)
+        except Exception as error:
+            outcome["error"] = error
+        finally:
+            finished.set()
+
+    # Wait on an event rather than Thread.join, because a join broken by Ctrl-C leaves is_alive() false on
+    # Python 3.11 while the thread still runs
+    threading.Thread(target=pool, name="lut-runs", daemon=True).start()
+    try:
+        finished.wait()
+    except KeyboardInterrupt:
+        # Each ngspice runs in a session of its own, so Ctrl-C reaches none of them and the pool would go on
+        # through every queued job. Kill the runs under way until the pool ends: its first failure cancels the
+        # jobs not yet started, and a run started before that is caught by the next pass.
+        stopping.set()
+        while not finished.is_set():
+            stop_runs()
+            try:
+                finished.wait(0.1)
+            except KeyboardInterrupt:
+                pass
+        raise
+    if "error" in outcome:
+        raise outcome["error"]
+    return outcome["results"]
+
+
 # Command
 
 def _command_line():
     program = Path(sys.argv[0]).name
     if program in ("lut.py", "__main__.py", "-m"):
         program = "python3 -m mika_sizer.lut"
+    elif program == "cli.py":
+        program = "python3 -m mika_sizer.cli"
     return " ".join([program, *(shlex.quote(argument) for argument in sys.argv[1:])])
 
 
 def build(devices, corners, out_dir, workers=None, temps=TEMPS_C, lengths=LENGTHS_UM, grid="full",
           pairs=PAIRS_PER_DECK, decks=DECKS_PER_SIZE, seed=SEED, mismatch=True, scratch=None, command=None,
           log=print):
-    """Build every table and the mismatch fit; raises on the first failed run."""
+    """Build the tables and the mismatch fit in a new folder and rename it into place of out_dir when complete.
+
+    Files of out_dir that this run does not rebuild are carried over, and so are the mismatch entries of the
+    devices it does not fit. A failure or an interrupt removes the new folder and leaves out_dir as it was.
+    """
     out_dir = Path(out_dir)
-    scratch = Path(scratch) if scratch else out_dir / "runs"
+    target = Path(os.path.realpath(out_dir))
+    scratch = run_folder(out_dir, scratch)
     command = command or _command_line()
     chosen_grid = GRIDS[grid]
     lengths = tuple(sorted(float(length) for length in lengths))
     start = time.monotonic()
+    if target.exists() and not target.is_dir():
+        raise OutputError(f"{out_dir}: not a folder")
+    kept = kept_mismatch(target) if mismatch else {}
 
     # Queue the sweeps and the pair decks together
     sweeps = []
@@ -429,37 +614,67 @@ def build(devices, corners, out_dir, workers=None, temps=TEMPS_C, lengths=LENGTH
                                           label=f"{device} {section} {temp} C",
                                           extra={"device": device, "section": section, "temp": temp}))
     pair_jobs = mismatch_jobs(devices, scratch, pairs, decks, seed) if mismatch else []
-    log(f"lut: {len(sweeps)} sweeps and {len(pair_jobs)} pair decks on {workers} workers")
-    results = ngspice.run_many(sweeps + pair_jobs, workers, log=log)
 
-    # Write one table a sweep
-    for job in sweeps:
-        device, section, temp = job.extra["device"], job.extra["section"], job.extra["temp"]
-        arrays = assemble(job.folder, device, lengths, chosen_grid)
-        path = out_dir / device / table_name(section, temp)
-        write_npz(path, l=np.array(lengths), vgs=chosen_grid.vgs, vds=chosen_grid.vds, vsb=np.array(chosen_grid.vsb),
-                  w=np.array(WIDTH_UM), device=np.array(device), section=np.array(section),
-                  temp=np.array(float(temp)), command=np.array(command), **arrays)
-        for raw in job.folder.glob("sweep_*.raw"):
-            raw.unlink()
-        log(f"wrote {path}")
+    # Build in a new folder beside the target; a folder left by an earlier process of the same id is stale
+    new = target.with_name(f".{target.name}.partial-{os.getpid()}")
+    if new.exists():
+        shutil.rmtree(new)
+    new.mkdir(parents=True)
+    try:
+        (new / MARKER).write_text("lut\n")
+        log(f"lut: {len(sweeps)} sweeps and {len(pair_jobs)} pair decks on {workers} workers")
+        results = run_all(sweeps + pair_jobs, workers, log=log)
 
-    # Fit the pair coefficients
-    if mismatch:
-        report = mismatch_summary(pair_jobs, results[len(sweeps):], pairs, command, devices)
-        path = out_dir / "mismatch.json"
-        write_json(path, report)
-        for device, entry in report["devices"].items():
-            size = entry["sizes"][0]
-            log(f"{device}: pair A_VGS {entry['pair_avgs_mv_um']:.2f} mV um, A_VT {entry['pair_avt_mv_um']:.2f} mV um, "
-                f"A_beta {entry['pair_abeta_pct_um']:.3f} % um; {size['w_um']:g}/{size['l_um']:g} um gives "
-                f"{size['sigma_dvgs_mv']:.2f} mV over {size['samples']} pairs")
-        log(f"wrote {path}")
-    log(f"lut: done in {time.monotonic() - start:.1f} s")
+        # Write one table a sweep
+        for job in sweeps:
+            device, section, temp = job.extra["device"], job.extra["section"], job.extra["temp"]
+            arrays = assemble(job.folder, device, lengths, chosen_grid)
+            name = Path(device) / table_name(section, temp)
+            write_npz(new / name, l=np.array(lengths), vgs=chosen_grid.vgs, vds=chosen_grid.vds,
+                      vsb=np.array(chosen_grid.vsb), w=np.array(WIDTH_UM), device=np.array(device),
+                      section=np.array(section), temp=np.array(float(temp)), command=np.array(command), **arrays)
+            for raw in job.folder.glob("sweep_*.raw"):
+                raw.unlink()
+            log(f"built {name}")
+
+        # Fit the pair coefficients and keep the entries of the other devices
+        if mismatch:
+            report = mismatch_summary(pair_jobs, results[len(sweeps):], pairs, command, devices)
+            for device, entry in report["devices"].items():
+                size = entry["sizes"][0]
+                log(f"{device}: pair A_VGS {entry['pair_avgs_mv_um']:.2f} mV um, "
+                    f"A_VT {entry['pair_avt_mv_um']:.2f} mV um, A_beta {entry['pair_abeta_pct_um']:.3f} % um; "
+                    f"{size['w_um']:g}/{size['l_um']:g} um gives {size['sigma_dvgs_mv']:.2f} mV over "
+                    f"{size['samples']} pairs")
+            merged = {**kept, **report["devices"]}
+            report["devices"] = {device: merged[device] for device in sorted(merged)}
+            write_json(new / "mismatch.json", report)
+            others = sorted(set(kept) - set(devices))
+            log(f"built mismatch.json, kept the entries of {', '.join(others) or 'no other device'}")
+
+        carried = carry_over(target, new)
+        swap_in(new, target)
+    except BaseException:
+        shutil.rmtree(new, ignore_errors=True)
+        raise
+    log(f"lut: wrote {out_dir} with {len(sweeps)} new tables and {carried} files carried over, "
+        f"in {time.monotonic() - start:.1f} s")
+
+
+def _fail(message, status):
+    print(f"mika-sizer: {_one_line(message)}", file=sys.stderr)
+    return status
 
 
 def main(devices, corners, out_dir, workers=None, **options):
-    """Entry point of 'mika-sizer lut'; returns the exit status."""
+    """Entry point of 'mika-sizer lut'; returns the exit status, 130 after Ctrl-C."""
+    try:
+        return _main(devices, corners, out_dir, workers, **options)
+    except KeyboardInterrupt:
+        return _fail(f"interrupted, {out_dir} is left as it was", 130)
+
+
+def _main(devices, corners, out_dir, workers, **options):
     try:
         for device in devices:
             kit.check_device(device)
@@ -468,20 +683,16 @@ def main(devices, corners, out_dir, workers=None, **options):
         if options.get("mismatch", True):
             kit.check_section(MISMATCH_SECTION)
     except kit.KitError as error:
-        print(f"lut: {error}")
-        return 2
+        return _fail(error, 2)
     if not devices or not corners:
-        print("lut: give at least one device and one model section")
-        return 2
+        return _fail("lut needs at least one device and one model section", 2)
     if workers is not None and workers < 1:
-        print(f"lut: workers must be 1 or more, not {workers}")
-        return 2
+        return _fail(f"lut workers must be 1 or more, not {workers}", 2)
     workers = workers or ngspice.default_workers()
     try:
         build(list(devices), list(corners), Path(out_dir), workers, **options)
-    except (ngspice.RunError, TableError, FitError, kit.KitError) as error:
-        print(f"lut: FAIL {error}")
-        return 1
+    except (ngspice.RunError, TableError, FitError, OutputError, kit.KitError, OSError) as error:
+        return _fail(f"lut failed: {error}", 1)
     return 0
 
 
@@ -503,14 +714,13 @@ def command(argv=None):
     parser.add_argument("--decks", type=int, default=DECKS_PER_SIZE, help="Monte Carlo decks for each pair size")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--no-mismatch", action="store_true")
-    parser.add_argument("--scratch", default=None, help="run folders (default OUTPUT/runs)")
+    parser.add_argument("--scratch", default=None, help="run folders (default OUTPUT-runs beside OUTPUT)")
     arguments = parser.parse_args(argv)
     try:
         temps = [int(temp) for temp in _split(arguments.temps)]
         lengths = [float(length) for length in _split(arguments.lengths)]
     except ValueError as error:
-        print(f"lut: {error}")
-        return 2
+        return _fail(f"lut: {error}", 2)
     return main(_split(arguments.device), _split(arguments.corners), Path(arguments.output), arguments.jobs,
                 temps=temps, lengths=lengths, grid="small" if arguments.small else "full", pairs=arguments.pairs,
                 decks=arguments.decks, seed=arguments.seed, mismatch=not arguments.no_mismatch,

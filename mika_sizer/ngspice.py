@@ -184,8 +184,15 @@ def run(deck: str, folder: Path, name: str = "deck.spice", required: Sequence[st
 
 # Worker pool
 
+def available_cores() -> int:
+    """Cores this process may run on, which a container or taskset can make fewer than the machine has."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
+    return os.cpu_count() or 1
+
+
 def default_workers() -> int:
-    return max(1, min(MAX_WORKERS, os.cpu_count() or 1))
+    return max(1, min(MAX_WORKERS, available_cores()))
 
 
 def run_many(jobs: Sequence[Job], workers: int | None = None, log=print) -> list[Result]:

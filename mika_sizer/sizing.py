@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mika_sizer import lut
+
 HEADROOM_MARGIN_V = 0.05
 VDS_SOURCE_V = 0.25
 VDS_SINK_V = 0.25
@@ -38,33 +40,22 @@ class SizingError(RuntimeError):
 
 # Tables
 
-class Table:
-    """One device table of one model section and temperature."""
+class TableError(SizingError, lut.TableError):
+    """A table that is missing or garbled, seen from the sizing."""
+
+
+class Table(lut.Table):
+    """One device table of one model section and temperature, read and checked by lut.Table."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise SizingError(f"{path}: table not found (run mika-sizer lut first)")
         try:
-            with np.load(path, allow_pickle=False) as data:
-                self.l = np.asarray(data["l"], float)
-                self.vgs = np.asarray(data["vgs"], float)
-                self.vds = np.asarray(data["vds"], float)
-                self.vsb = np.asarray(data["vsb"], float)
-                self.arrays = {name: np.asarray(data[name], float) for name in QUANTITIES}
-                self.width = float(data["w"])
-        except (KeyError, ValueError, OSError) as error:
-            raise SizingError(f"{path}: garbled table ({error})") from None
-        for name, axis in (("l", self.l), ("vgs", self.vgs), ("vds", self.vds), ("vsb", self.vsb)):
-            if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
-                raise SizingError(f"{path}: garbled table (axis {name} is not a rising list)")
-        shape = (len(self.l), len(self.vgs), len(self.vds), len(self.vsb))
-        for name, array in self.arrays.items():
-            if array.shape != shape or not np.all(np.isfinite(array)):
-                raise SizingError(f"{path}: garbled table ({name} has shape {array.shape} or holds nan)")
-        if not (math.isfinite(self.width) and self.width > 0):
-            raise SizingError(f"{path}: garbled table (width {self.width})")
-        self.path = path
+            super().__init__(path)
+        except lut.TableError as error:
+            raise TableError(str(error)) from None
+
+        # Keep the quantities the sizing uses
+        self.arrays = {name: self.arrays[name] for name in QUANTITIES}
+        self.width = self.w
         self._slices = {}
         self.points = {}
 
@@ -246,7 +237,12 @@ def load_coefficients(path, spec):
     if not path.is_file():
         raise SizingError(f"{path}: mismatch coefficients not found (run mika-sizer lut first)")
     try:
-        devices = json.loads(path.read_text())["devices"]
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SizingError(f"{path}: garbled mismatch coefficients, not JSON ({type(error).__name__}: "
+                          f"{' '.join(str(error).split())})") from None
+    try:
+        devices = report["devices"]
         result = {}
         for kind, device in (("n", spec.nmos), ("p", spec.pmos)):
             fit = devices[device]["fit"]
@@ -254,7 +250,8 @@ def load_coefficients(path, spec):
                             "abeta_a": float(fit["abeta_pct_um"]["a"]),
                             "abeta_b": float(fit["abeta_pct_um"]["b"])}
     except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"{path}: garbled mismatch coefficients ({type(error).__name__}: {error})") from None
+        raise SizingError(f"{path}: garbled mismatch coefficients ({type(error).__name__}: "
+                          f"{' '.join(str(error).split())})") from None
     for kind, values in result.items():
         if not all(math.isfinite(value) and value >= 0 for value in values.values()) or values["avt_a"] <= 0:
             raise SizingError(f"{path}: mismatch coefficients of {kind}MOS are out of range")

@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import os
 import shutil
 
 import numpy as np
@@ -129,6 +130,21 @@ def test_run_many_fails_on_one_bad_run(tmp_path):
             ngspice.Job(DIVIDER, tmp_path / "bad", required=["gain_db"])]
     with pytest.raises(ngspice.RunError, match="1 of 2 runs failed"):
         ngspice.run_many(jobs, workers=2)
+
+
+@pytest.mark.parametrize("cores, expected", [({0}, 1), ({2, 5}, 2), (set(range(8)), ngspice.MAX_WORKERS)])
+def test_default_workers_follow_affinity(monkeypatch, cores, expected):
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: cores, raising=False)
+    print(f"affinity {sorted(cores)} of 8 cores gives {ngspice.default_workers()} workers")
+    assert ngspice.default_workers() == expected
+
+
+@pytest.mark.parametrize("count, expected", [(2, 2), (None, 1)])
+def test_default_workers_without_affinity(monkeypatch, count, expected):
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: count)
+    assert ngspice.default_workers() == expected
 
 
 # Figures and log lines

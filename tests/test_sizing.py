@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mika_sizer import sizing, specification
+from mika_sizer import lut, sizing, specification
 
 CASES = Path(__file__).parent / "cases"
 SMALL_TABLE = CASES / "lut" / "sg13_lv_nmos" / "mos_tt_27.npz"
@@ -68,12 +68,20 @@ def test_coefficients_missing(tmp_path):
         sizing.load_coefficients(tmp_path / "mismatch.json", _spec())
 
 
-@pytest.mark.parametrize("text", ["{", '{"devices": {}}', '{"devices": {"sg13_lv_nmos": {"fit": {"avt_mv_um": 3}}}}'])
+@pytest.mark.parametrize("text", ["{", '{"devices": {}}', '{"devices": {"sg13_lv_nmos": {"fit": {"avt_mv_um": 3}}}}',
+                                  "[]", '{"devices": []}', b"\xff\xfe{"])
 def test_coefficients_garbled(tmp_path, text):
     path = tmp_path / "mismatch.json"
-    path.write_text(text)
-    with pytest.raises((sizing.SizingError, json.JSONDecodeError)):
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    with pytest.raises(Exception) as caught:
         sizing.load_coefficients(path, _spec())
+    print(type(caught.value).__name__, caught.value)
+    assert type(caught.value) is sizing.SizingError
+    assert str(caught.value).startswith(f"{path}: garbled mismatch coefficients")
+    assert "\n" not in str(caught.value)
 
 
 def test_coefficients_negative(tmp_path):
@@ -87,8 +95,18 @@ def test_coefficients_negative(tmp_path):
 # tables
 
 def test_table_missing(tmp_path):
-    with pytest.raises(sizing.SizingError, match="not found"):
+    with pytest.raises(sizing.SizingError, match="not found") as caught:
         sizing.Table(tmp_path / "none.npz")
+    print(caught.value)
+    assert str(caught.value).startswith(str(tmp_path / "none.npz"))
+
+
+def test_table_keeps_the_sizing_quantities():
+    table = sizing.Table(SMALL_TABLE)
+    print("quantities:", sorted(table.arrays))
+    assert sorted(table.arrays) == sorted(sizing.QUANTITIES)
+    assert table.width == 10.0 and table.path == SMALL_TABLE
+    assert table.points == {} and table._slices == {}
 
 
 def _copy_table(tmp_path, change):
@@ -110,11 +128,29 @@ def test_table_garbled(tmp_path, change):
         sizing.Table(_copy_table(tmp_path, change))
 
 
-def test_table_not_npz(tmp_path):
+@pytest.mark.parametrize("spoil", ["truncated", "no zip", "empty", "one array"])
+def test_table_not_npz(tmp_path, spoil):
     path = tmp_path / "table.npz"
-    path.write_bytes(b"not a table")
-    with pytest.raises(sizing.SizingError, match="garbled"):
+    if spoil == "truncated":
+        path.write_bytes(SMALL_TABLE.read_bytes()[:5000])
+    elif spoil == "no zip":
+        path.write_bytes(b"not a table")
+    elif spoil == "empty":
+        path.write_bytes(b"")
+    else:
+        with open(path, "wb") as handle:
+            np.save(handle, np.zeros(3))
+    with pytest.raises(sizing.SizingError, match="garbled") as caught:
         sizing.Table(path)
+    message = str(caught.value)
+    print(spoil, "->", message)
+    assert message.startswith(f"{path}: ") and "\n" not in message
+
+    # The sizing and lut read a table through the same checks
+    with pytest.raises(lut.TableError) as direct:
+        lut.Table(path)
+    assert str(direct.value) == message
+    assert isinstance(caught.value, lut.TableError)
 
 
 def test_density_at_gmid_gives_the_gmid_asked_for():

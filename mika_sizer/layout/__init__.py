@@ -8,11 +8,37 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
+# Marker of the folders that mika-sizer makes, holding the command's name (size or lut)
+MARKER = ".mika-sizer"
+
 
 class LayoutError(Exception):
     def __init__(self, message, output=""):
         super().__init__(message)
         self.output = output
+
+
+def folder_kind(folder):
+    """The command named in FOLDER/.mika-sizer, or None where the folder holds no readable marker."""
+    try:
+        return (Path(folder) / MARKER).read_text().strip() or None
+    except (OSError, UnicodeDecodeError):
+        return None
+
+
+def check_design_folder(folder):
+    """Raise LayoutError unless FOLDER was made by mika-sizer size and holds a readable design point."""
+    from .design import DesignError, load
+
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise LayoutError(f"{folder} is not a folder (run mika-sizer size -o {folder} first)")
+    if folder_kind(folder) != "size":
+        raise LayoutError(f"{folder} is not a design folder of mika-sizer size (no {MARKER} marker holding 'size')")
+    try:
+        load(folder / "design.json")
+    except DesignError as error:
+        raise LayoutError(str(error)) from None
 
 
 def klayout_env():

@@ -1,0 +1,55 @@
+# OTA of the CDS column stage with 1.5 pF loads, IHP SG13G2 core devices
+block: cds_column
+cell: ota
+kit: ihp-sg13g2
+devices:
+  nmos: sg13_lv_nmos
+  pmos: sg13_lv_pmos
+
+supply:
+  nominal_v: 1.2
+  min_v: 1.08
+  max_v: 1.32
+temperature:
+  min_c: -40
+  max_c: 85
+
+# Sign-off corners, process paired with temperature and supply
+corners:
+  - {name: tt, section: mos_tt, vdd: 1.2, temp: 27}
+  - {name: ss, section: mos_ss, vdd: 1.08, temp: 85}
+  - {name: ff, section: mos_ff, vdd: 1.32, temp: -40}
+  # Crossings that the operating range allows
+  - {name: ss_cold, section: mos_ss, vdd: 1.08, temp: -40}
+  - {name: ff_hot, section: mos_ff, vdd: 1.08, temp: 85}
+
+# Column stage around the OTA
+stage:
+  load_pf: 1.5
+  sampling_pf: 1.0
+  feedback_pf: 1.0
+  ibias_ua: 10
+  vicm_v: 0.65
+  vocm: half_supply
+  swing_vpp: 1.0
+  cmfb_cc_pf: 0.1
+  cmfb_cs_pf: 0.1
+
+# Limits of the specification (equal to the sign-off limits file)
+limits:
+  dc_gain_db: {min: 52}
+  ugf_mhz: {min: 50}
+  phase_margin_deg: {min: 60}
+  cmfb_phase_margin_deg: {min: 45}
+  offset_sigma_mv: {max: 2}
+  supply_current_ua: {max: 300}
+
+# Design targets, tighter than the limits
+targets:
+  dc_gain_db: 55
+  ugf_mhz: 60
+  ugf_margin: 1.2
+  offset_sigma_mv: 1.5
+  supply_current_ua: 200
+  folding_pole_ratio: 3
+  feedback_factor_min: 0.45

@@ -38,10 +38,25 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
 | `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `benches/ac.spice` |
 | `mika-sizer layout build/cds_column` | design point | `layout/ota.gds` and the layout check report `layout/check.txt` |
-| `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml`, with its output and exit status unchanged |
+| `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
 | `mika-sizer verify build/cds_column` | design folder | not built yet, listed in `signoff/pending` |
 
-Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
+Every command first prints the PDK_ROOT it uses (`PDK_ROOT is not set, falling back to /opt/pdk` where it is unset), and `size` also prints its table folder. Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
+
+## Output folders
+
+`size` and `lut` mark the folder they write with a file `.mika-sizer`, which holds `size` in a design folder and `lut` in a table folder. A command writes only to a new path or to a folder that carries its own marker. It refuses any other existing path (a file, such as the specification itself, or a folder it did not make) with one line and a non-zero exit, and leaves it as it was. A folder written by an older mika-sizer holds no marker, so you must remove it once and build it again (`rm -rf build/cds_column build/lut` before `make lut size layout`).
+
+A design folder holds what mika-sizer writes there, and nothing else:
+
+| entry | written by |
+| --- | --- |
+| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `benches/README`, `benches/ac.spice` | `mika-sizer size` |
+| `layout/ota.gds`, `layout/check.txt` | `mika-sizer layout` |
+| `operating/` | `make operating` |
+| `views/` | the committed views, not built yet |
+
+When you run `size` again into a design folder, it replaces the folder whole. The old `layout/`, `operating/` and `views/` are removed with it, because they belong to the old design point, and `size` says so in one line, so you must run `mika-sizer layout` again. Where the folder holds any other file, `size` names it and stops, and nothing is removed. Move the file away, or give `-o` another folder.
 
 `size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The `ac` body takes the load, the reference current and both common modes from the specification as `.param` lines.
 
@@ -52,6 +67,29 @@ Every command prints its progress, exits non-zero with one line on a missing, ga
 ## Sign-off
 
 `signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cell `ota` and the testbench `ac` (open loop, 1 pF on each output, `cmc` tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`), and the planted faults in `tests/faults/`. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
+
+Every path, fault build and check command of the configuration takes the design folder from the entry `design` of `[vars]`, which is `build/cds_column` unless the run sets it. To sign off another design folder, size and lay it out, then run `signoff` on it:
+
+```
+mika-sizer size specs/other.yaml -o build/other
+mika-sizer layout build/other
+mika-sizer signoff build/other
+```
+
+`mika-sizer signoff build/other` runs `signoff run signoff/cds_column.toml -D design=build/other`, and passes any further arguments (such as `-v` or `--out`) to it. The folder must be a design folder, given relative to the project and placed under `build/`, because every fault is built in a copy of the project. Note that such a run is still named `cds_column`. It replaces the results in `build/signoff/cds_column/` unless you give `--out build/signoff/other`, and it is judged against `signoff/pending`, which describes `build/cds_column`. The fault builds that size again (`tail_halved`, `pair_not_common_centroid`) use `specs/cds_column.yaml`, whichever specification the folder was sized from.
+
+### Reading the figures of a run
+
+Every run empties `build/signoff/cds_column/` and writes its results there:
+
+| file | contents |
+| --- | --- |
+| `spec/table.md` | one line per row of the specification with its limit, the worst value and its corner, the least and greatest value, and whether it is met |
+| `spec/values.csv` | every measured value, one line per row and corner (`row,where,value,unit,netlist`) |
+| `report.json` | the verdict, the main figures under `figures` (for example `spec.unity_gain_frequency` in MHz and `spec.supply_current` in uA, each the worst over the corners) and every check with its items |
+| `spec/ac/CORNER/` | the testbench deck and the ngspice log of each corner |
+
+`signoff run signoff/cds_column.toml -v` (or `mika-sizer signoff build/cds_column -v`) also prints every passed item with its worst value and corner, and ends with a `figures:` line.
 
 ## Folders
 
