@@ -17,6 +17,7 @@ BENCHES = ("ac",)
 SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice")
 SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}.spice" for bench in BENCHES)
 LAYOUT_FILES = ("ota.gds", "check.txt", "check.txt.partial")
+OPERATING_FILES = (".spiceinit", "op.spice", "run.log", "run.out")
 LATER_FOLDERS = ("layout", "operating", "views")
 
 
@@ -89,7 +90,7 @@ def build(spec, lut_dir, command, log=print):
                   "ibias_ua": stage["ibias_ua"], "vicm_v": stage["vicm_v"], "vocm": stage["vocm"]},
         "currents_ua": {"input": best["input_current"] * 1e6, "cascode": best["cascode_current"] * 1e6,
                         "source": best["source_current"] * 1e6, "tail": 2 * best["input_current"] * 1e6,
-                        "bias_branches": 5 * stage["ibias_ua"]},
+                        "bias_branches": sizing.BIAS_BRANCHES * stage["ibias_ua"]},
         "load_pf": best["load_cap"] * 1e12,
         "gm_needed_us": best["gm_needed"] * 1e6,
         "offset": {"sigma_mv": best["offset_mv"], "target_mv": spec.targets["offset_sigma_mv"],
@@ -117,6 +118,13 @@ def _foreign(folder):
             for inner in sorted(entry.iterdir()):
                 if inner.name not in listed[entry.name] or inner.is_symlink() or not inner.is_file():
                     return inner
+        elif entry.name == "operating" and entry.is_dir() and not entry.is_symlink():
+            for corner in sorted(entry.iterdir()):
+                if corner.is_symlink() or not corner.is_dir():
+                    return corner
+                for inner in sorted(corner.iterdir()):
+                    if inner.name not in OPERATING_FILES or inner.is_symlink() or not inner.is_file():
+                        return inner
         elif entry.name not in LATER_FOLDERS or not entry.is_dir():
             return entry
     return None

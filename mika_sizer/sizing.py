@@ -23,6 +23,8 @@ PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbn", "ibias", "vdd", "vss"]
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cjd", "cjs")
 UNITS = {"pair": 4, "psrc": 2, "nsink": 2, "pcas": 2, "ncas": 2, "tail": 4}
 CMC_VBN_LIMIT_MV = 15.0
+# Branches that carry the reference current from VDD: ibias itself, MNB1, MNB2, MPB1 and MPB2
+BIAS_BRANCHES = 5
 # Widest finger, which keeps a row of long devices from growing past the rest of the cell
 FINGER_WIDEST_UM = 8.0
 PAIR_CURRENT_TOLERANCE = 0.03
@@ -315,7 +317,7 @@ def _budget_points(spec, tables, design, corner):
         "ncas": _op(nmos, devices["ncas"], branch, vocm - VDS_SINK_V, VDS_SINK_V),
         "nsink": _op(nmos, devices["nsink"], branch, VDS_SINK_V, 0.0),
     }
-    supply = 5 * spec.stage["ibias_ua"] * 1e-6 + 2 * source
+    supply = BIAS_BRANCHES * spec.stage["ibias_ua"] * 1e-6 + 2 * source
     volts = {"tail": tail, "fold": fold, "sink": VDS_SINK_V, "out": vocm}
     return points, volts, supply
 
@@ -863,7 +865,7 @@ def _choose_loads(spec, tables, coefficients, pair, lengths, source_gmid, sink_g
     for ratio in BRANCH_RATIOS:
         branch = ratio * pair["current"]
         source = pair["current"] + branch
-        supply = 5 * spec.stage["ibias_ua"] * 1e-6 + 2 * source
+        supply = BIAS_BRANCHES * spec.stage["ibias_ua"] * 1e-6 + 2 * source
         if found and supply > found["key"][0] * 1.0001:
             break
 

@@ -280,3 +280,15 @@ def test_every_command_says_its_pdk_root(project, capsys, monkeypatch, root, say
         assert cli.main(argv) != 0
         first = capsys.readouterr().out.splitlines()[0]
         assert first == f"{argv[0]}: {says}"
+
+
+def test_rerun_refuses_a_foreign_file_in_operating(tmp_path):
+    folder = tmp_path / "design"
+    (folder / "operating" / "tt").mkdir(parents=True)
+    (folder / MARKER).write_text("size\n")
+    (folder / "operating" / "tt" / "op.spice").write_text("* op\n")
+    print("a clean operating folder, then one with a notes file")
+    design.check_output(folder)
+    (folder / "operating" / "tt" / "notes.txt").write_text("mine\n")
+    with pytest.raises(design.OutputError, match="notes.txt was not written by mika-sizer"):
+        design.check_output(folder)
