@@ -6,12 +6,14 @@ DESIGN ?= build/cds_column
 LUT ?= build/lut
 DEVICES ?= sg13_lv_nmos,sg13_lv_pmos
 SECTIONS ?= mos_tt,mos_ss,mos_ff
+MC ?= 40
+SEED ?= 11
 export PDK_ROOT ?= /opt/pdk
 
 # Run the package from this tree, so that a patched copy runs its own code
 MIKA = $(PYTHON) -m mika_sizer.cli
 
-.PHONY: all lut size draw layout operating signoff pytest pytest-tables test clean
+.PHONY: all lut size draw layout operating verify signoff pytest pytest-tables test clean
 
 all: signoff
 
@@ -33,6 +35,11 @@ draw:
 operating:
 	$(PYTHON) -m mika_sizer.operating $(DESIGN) --pending signoff/pending
 
+# Simulate every testbench on the schematics at each corner and the offset over MC samples at tt; a prediction
+# that misses by more than 10 % passes only while signoff/pending lists it
+verify:
+	$(MIKA) verify $(DESIGN) --corners $(SECTIONS) --mc $(MC) --seed $(SEED) --pending signoff/pending
+
 signoff: lut size layout
 	signoff run signoff/cds_column.toml -D design=$(DESIGN)
 
@@ -50,7 +57,7 @@ test:
 	$(PYTHON) -m pytest -q -m "not tables" tests || status=1; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -eq 0 ]; then \
-	  for step in lut size pytest-tables layout operating; do \
+	  for step in lut size pytest-tables verify layout operating; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || { status=1; break; }; \
 	    echo "$$step: $$(( $$(date +%s) - begin )) s"; \

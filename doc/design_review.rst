@@ -18,19 +18,19 @@ The plan of the column stage was read against its requirements and the locked sp
      - The kit's ``delvto_mm`` is the sigma of one device, not of a pair, and a budget of the pair alone leaves out the NMOS sinks and the fixed length error of every instance. A design sized to 2.0 mV fails a 40-sample sigma about half the time.
      - serious
      - ``lut`` fits the pair coefficients from a fixed-seed Monte Carlo of matched pairs at two areas in the kit's mismatch section. The budget of ``size`` sums the pair, the PMOS sources and the NMOS sinks, each weighted by its gm over the pair's, with the current-factor terms divided by gm/ID and a length term for every instance. The design target is 1.5 mV.
-     - ``tests/test_lut.py`` (fit against a hand calculation), ``tests/test_sizing.py`` (budget against a hand sum). The 40-sample offset row is not run yet, because the ``offset`` testbench does not exist (``bench:offset``).
+     - ``tests/test_lut.py`` (fit against a hand calculation), ``tests/test_sizing.py`` (budget against a hand sum). The 40-sample row runs in every ``signoff run`` on the extracted ``ota`` with the ``cmfb`` schematic (1.13 mV in the run of 2026-12-22, against a budget of 1.10 mV), and ``mika-sizer verify build/mc200 --corners mos_tt --mc 200 --seed 11`` on the schematics gave 1.08 mV over 200 samples (2026-12-22), below the 1.6 mV that the finding asks for.
    * - 2
      - planted offset fault invisible
      - The row is a sigma about the mean, so a narrowed device's systematic offset does not count, and a fault of one narrowed finger passes.
      - serious
-     - The planned patch scales every instance of one side by a fraction taken from the budget, so that the predicted sigma is 2.4 mV or more.
-     - No test yet. The fault waits for the ``offset`` testbench (``fault:narrowed_input_device``).
+     - The patch ``tests/faults/narrowed_input_device.patch`` writes every ``inp`` device of the pair at a fraction of its width taken from the design point's budget, so that the predicted sigma is 2.4 mV. For the bundled design the fraction is about 0.07, because its budget is 1.10 mV rather than 1.6 mV. The design itself stays as sized.
+     - The fault ``narrowed_input_device`` of ``signoff run signoff/cds_column.toml`` is caught by ``spec:offset_sigma/schematic`` at 2.98 mV over 40 samples (run of 2026-12-22).
    * - 3
      - one deck for three paths
      - A testbench written for one path fails under another, or runs every CACE condition at a default supply.
      - serious
      - Every testbench is an xschem schematic netlisted into a body deck with no model, corner or condition, and each path puts its own header in front.
-     - ``tests/test_benches.py`` rejects a body with ``.lib``, ``.temp``, ``.param vdd`` or ``.option seed``. ``signoff run`` in CI runs the ``ac`` body at tt, ss and ff. The CACE and batch paths are not built yet (``release:verify``).
+     - ``tests/test_benches.py`` rejects a body with ``.lib``, ``.temp``, ``.param vdd`` or ``.option seed``. ``signoff run`` in CI runs the short forms of ``ac``, ``loop``, ``cmfb`` and ``offset`` with its own header, and ``mika-sizer verify`` runs the bodies in batch ngspice with the kit's sections in front and writes the body's hash into every run folder. The CACE path is not built yet (``release:verify``).
    * - 4
      - no bias into the column stage
      - Without an ``ibias`` port the OTA's reference inside ``cds_column`` floats and every bias collapses, and LVS cannot see it.
@@ -77,14 +77,14 @@ The plan of the column stage was read against its requirements and the locked sp
      - CMFB margin measured in the easier phase
      - With the clocks static in ``phi1`` the sense gain is lower than in ``phi2``, so the margin is read where it is larger.
      - serious
-     - The ``cmfb`` testbench will measure both phases and print the lower margin.
-     - No test yet (``bench:cmfb``, ``cell:cmfb``).
+     - The ``cmfb`` testbench breaks ``cmc`` between the two cells with a probe, measures the clocks static in ``phi1`` and again in ``phi2``, and prints the lower margin as ``pm_deg``. The sizing predicts both phases and refuses a common-mode loop that crosses above the x1 loop or misses the margin limit.
+     - ``tests/test_probe.py`` holds the probe against a two-pole loop of known margin (60 and 45 deg) and checks that ``pm_deg`` is the lower margin with either phase lower. In ``signoff run`` of 2026-12-22 the lower margin was 82.5 deg at ``ss_cold``, always in ``phi2``. ``tests/test_cmfb_tables.py`` compares the predicted crossovers with the testbench at tt: ``phi1`` agrees within 2 %, while ``phi2`` is predicted 18 % low, so the ratio of the crossovers misses its 10 % bound. That case is kept as an expected failure (``case:cmfb_crossover_prediction``).
    * - 12
      - switches at the slow-cold crossing
      - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
      - minor
-     - Switches will be sized at the slow-cold crossing at their own node voltage, and the hold droop checked at ff, 85 C and 1.08 V.
-     - No test yet (``cell:cds_column``, ``release:crossings``).
+     - The switches of the CMFB are sized at the slow-cold crossing at their own node voltage, from an ngspice run of transmission gates over a set of widths, so that the two switches in series with Cs stay within 10 ns. The tables alone had put the 0.3 um gates at half their simulated resistance. The switches of the column and the hold droop at ff, 85 C and 1.08 V wait for ``cds_column``.
+     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC. The column's switches are not built yet (``cell:cds_column``, ``release:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -110,7 +110,7 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - 3
      - unity-gain frequency read in the phase that does not amplify
      - It holds for the plan once the CMFB exists. In ``phi1`` only Cc loads each output, while the column amplifies in ``phi2`` with Cc and Cs.
-     - Not built yet. ``ac`` will hold the clocks static in ``phi2`` when the ``cmfb`` cell loads the outputs (``load:ac:unity_gain_frequency``).
+     - Fixed. ``ac`` holds ``ota`` and ``cmfb`` with the clocks static in ``phi2``, so Cc and Cs load each output as in the amplify phase, and the sizing counts both in the load of every target.
    * - 4
      - crossings that see few binding rows
      - It holds for the plan, whose crossings run only the shortest testbench of each cell.

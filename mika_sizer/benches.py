@@ -13,14 +13,40 @@ from . import specification
 from .xschem import XschemError, run_xschem, tcl_word, xschem_command
 
 BENCH_FOLDER = Path(__file__).resolve().parent.parent / "benches"
+OTA = ("ota", "inp inn outp outn cmc vbn ibias vdd vss")
+CMFB_CLOCKS = "phi1 phi1b phi2 phi2b vdd vss"
 BENCHES = {
     "ac": {
-        "title": "* ac bench of ota: open-loop gain, unity-gain frequency and supply current",
-        "instances": {"xdut": ("ota", "inp inn outp outn cmc vbn ibias vdd vss")},
+        "title": "* ac bench of ota and cmfb: open-loop gain, unity-gain frequency and supply current",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
         "figures": ("gain_db", "ugf_mhz", "idd_ua"),
         "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": 20,
+    },
+    "loop": {
+        "title": "* loop bench of ota and cmfb: phase margin and crossover of the x1 loop",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"loadp loadn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("pm_deg", "crossover_mhz"),
+        "parameters": ("cload", "iref", "vicm", "vocm", "csample", "cfeed"),
+        "short_points": 20,
+    },
+    "cmfb": {
+        "title": "* cmfb bench of ota and cmfb: phase margin of the common-mode loop in phi1 and in phi2",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc_cmfb {CMFB_CLOCKS}")},
+        "figures": ("pm_deg", "pm_phi1_deg", "pm_phi2_deg", "crossover_phi1_mhz", "crossover_phi2_mhz"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": 20,
+    },
+    "offset": {
+        "title": "* offset bench of ota and cmfb: input-referred offset of one mismatch sample",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("vos_mv",),
+        "parameters": ("iref", "vicm", "vocm"),
+        "short_points": None,
     },
 }
+STAGE_PARAMETERS = tuple(dict.fromkeys(name for bench in BENCHES.values() for name in bench["parameters"]))
+AC_POINTS = re.compile(r"(?im)^(\s*ac\s+dec\s+)(\d+)(?=\s)")
 CONDITIONS = (
     (r"^\s*\.lib\b", "a .lib line"),
     (r"^\s*\.include\b", "an .include line"),
@@ -33,7 +59,7 @@ CONDITIONS = (
 
 
 def cells(bench):
-    return sorted({cell for cell, _ in BENCHES[bench]["instances"].values()})
+    return list(dict.fromkeys(cell for cell, _ in BENCHES[bench]["instances"].values()))
 
 
 def drop_subcircuits(text, names):
@@ -49,7 +75,7 @@ def check_body(text, bench):
         match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if match:
             raise XschemError(f"the {bench} body deck holds {what}: {match[0].strip()}")
-    if "{vdd}" not in text:
+    if not re.search(r"(?im)^v\w*\s+vdd\s+\S+\s+(?:dc\s+)?\{vdd\}\s*$", text):
         raise XschemError(f"the {bench} body deck does not feed its supply from {{vdd}}")
 
     # Read the stage from deck parameters, each set once
@@ -62,6 +88,16 @@ def check_body(text, bench):
             raise XschemError(f"the {bench} body deck uses {used[0]} without a .param of {name}")
         if given > 1:
             raise XschemError(f"the {bench} body deck sets {name} in {given} .param lines, not one")
+
+    # Refuse a stage parameter that another bench takes and this one does not
+    for name in STAGE_PARAMETERS:
+        if name not in BENCHES[bench]["parameters"] and re.search(rf"(?im)^\s*\.param\b.*\b{name}\s*=", text):
+            raise XschemError(f"the {bench} body deck sets {name}, which bench {bench} does not use")
+
+    # Print every figure of the bench
+    for figure in BENCHES[bench]["figures"]:
+        if not re.search(rf"(?im)^\s*(?:print\b.*\b{figure}\b|meas\s+\w+\s+{figure}\s)", text):
+            raise XschemError(f"the {bench} body deck never prints {figure}")
 
     lines = [line for line in text.replace("\n+", " ").splitlines() if line.strip()]
     if not lines or lines[-1].strip().lower() != ".end":
@@ -81,19 +117,38 @@ def check_body(text, bench):
 
 
 def parameter_lines(bench, parameters):
+    """The .param lines of the parameters that the bench takes, in the order given."""
     lines = []
     for name, value in parameters.items():
-        if name not in BENCHES[bench]["parameters"]:
+        if name not in STAGE_PARAMETERS:
             raise ValueError(f"bench {bench} takes no parameter {name!r} "
                              f"(known: {', '.join(BENCHES[bench]['parameters'])})")
         if not isinstance(value, str) or not value or re.search(r"\s", value):
             raise ValueError(f"parameter {name} of bench {bench} must be one word of SPICE, not {value!r}")
-        lines.append(f".param {name}={value}\n")
+        if name in BENCHES[bench]["parameters"]:
+            lines.append(f".param {name}={value}\n")
     return "".join(lines)
 
 
+def short_form(deck, bench):
+    """The deck that sign-off runs: the body with fewer AC points per decade and its own title."""
+    title, rest = deck.split("\n", 1)
+    points = BENCHES[bench]["short_points"]
+    if points is None:
+        return f"{title} (short form)\n{rest}"
+
+    found = [int(match[2]) for match in AC_POINTS.finditer(rest)]
+    if not found:
+        raise XschemError(f"the {bench} body deck has no 'ac dec' line to shorten")
+    if min(found) <= points:
+        raise XschemError(f"the {bench} body deck runs {min(found)} AC points per decade, "
+                          f"not more than the short form's {points}")
+    rest = AC_POINTS.sub(lambda match: f"{match[1]}{points}", rest)
+    return f"{title} (short form, {points} AC points per decade)\n{rest}"
+
+
 def netlist(bench, design_dir, command=None, parameters=None):
-    """Netlist benches/BENCH.sch into the body deck DESIGN_DIR/benches/BENCH.spice."""
+    """Netlist benches/BENCH.sch into DESIGN_DIR/benches/BENCH.spice and its short form BENCH.short.spice."""
     if bench not in BENCHES:
         raise ValueError(f"no bench named {bench!r} (known: {', '.join(BENCHES)})")
     params = parameter_lines(bench, parameters or {})
@@ -109,12 +164,12 @@ def netlist(bench, design_dir, command=None, parameters=None):
 
     out_dir = design_dir / "benches"
     out_dir.mkdir(parents=True, exist_ok=True)
-    name = f"{bench}.spice"
+    names = {"body": f"{bench}.spice", "short": f"{bench}.short.spice"}
     work = Path(tempfile.mkdtemp(prefix=f".{bench}-", dir=out_dir))
     try:
         # Netlist with the design folder first on the symbol path, so its cells win over any namesake
         tcl = [f"set XSCHEM_LIBRARY_PATH [join [list {tcl_word(design_dir)} $XSCHEM_LIBRARY_PATH] :]"]
-        text = run_xschem(xschem_command(source, work, name, tcl), work, work / name)
+        text = run_xschem(xschem_command(source, work, names["body"], tcl), work, work / names["body"])
 
         # Drop the cells, since every path supplies its own
         body = text.split("\n", 1)[1] if text.startswith("** sch_path:") else text
@@ -122,15 +177,20 @@ def netlist(bench, design_dir, command=None, parameters=None):
 
         # Refuse a stage parameter that the schematic sets, since the specification sets it
         for line in re.findall(r"(?im)^\s*\.param\b.*$", body):
-            if any(re.search(rf"(?i)\b{parameter}\s*=", line) for parameter in BENCHES[bench]["parameters"]):
+            if any(re.search(rf"(?i)\b{parameter}\s*=", line) for parameter in STAGE_PARAMETERS):
                 raise XschemError(f"benches/{bench}.sch sets a parameter of the stage itself: {line.strip()}")
-        deck = (f"{BENCHES[bench]['title']}\n* Netlisted by xschem from benches/{bench}.sch with: {command}\n"
-                f"{params}{body}")
-        check_body(deck, bench)
+        decks = {"body": (f"{BENCHES[bench]['title']}\n* Netlisted by xschem from benches/{bench}.sch with: "
+                          f"{command}\n{params}{body}")}
+        decks["short"] = short_form(decks["body"], bench)
+        for deck in decks.values():
+            check_body(deck, bench)
 
-        (work / name).write_text(deck)
-        os.replace(work / name, out_dir / name)
-        return out_dir / name
+        # Move both decks into place only when both are whole
+        for key, name in names.items():
+            (work / name).write_text(decks[key])
+        for name in names.values():
+            os.replace(work / name, out_dir / name)
+        return out_dir / names["body"]
     finally:
         shutil.rmtree(work, ignore_errors=True)
 
@@ -149,6 +209,7 @@ def main(argv=None):
         print(f"mika_sizer.benches: {error}", file=sys.stderr)
         return 1
     print(f"  body deck: {path}")
+    print(f"  short form: {path.with_name(f'{argv[0]}.short.spice')}")
     return 0
 
 

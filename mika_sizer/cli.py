@@ -50,7 +50,14 @@ def command_size(args):
 
 
 def command_verify(args):
-    return _fail("verify is not built yet; it stands in signoff/pending as release:verify")
+    from mika_sizer import verify
+
+    sections = [name for name in args.corners.split(",") if name]
+    try:
+        return verify.run(Path(args.design), sections, args.mc, args.seed, workers=args.jobs,
+                          pending=Path(args.pending) if args.pending else None)
+    except verify.VerifyError as error:
+        return _fail(str(error))
 
 
 def command_layout(args):
@@ -106,11 +113,13 @@ def main(argv=None):
     size.add_argument("--lut", default=str(DEFAULT_LUT))
     size.set_defaults(handler=command_size)
 
-    verify = commands.add_parser("verify", help="simulate the schematic at every corner (not built yet)")
+    verify = commands.add_parser("verify", help="simulate the schematic netlists at every corner and over mismatch")
     verify.add_argument("design")
-    verify.add_argument("--corners", default="mos_tt,mos_ss,mos_ff")
-    verify.add_argument("--mc", type=int, default=40)
-    verify.add_argument("--seed", type=int, default=11)
+    verify.add_argument("--corners", default="mos_tt,mos_ss,mos_ff", help="model sections, e.g. mos_tt,mos_ss,mos_ff")
+    verify.add_argument("--mc", type=int, default=40, help="mismatch samples at the typical corner")
+    verify.add_argument("--seed", type=int, default=11, help="seed of the first sample and of the corner runs")
+    verify.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs")
+    verify.add_argument("--pending", default=None, help="pending list that the prediction misses are held to")
     verify.set_defaults(handler=command_verify)
 
     layout = commands.add_parser("layout", help="draw the cells and run the layout check")

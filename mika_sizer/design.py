@@ -8,17 +8,19 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mika_sizer import benches, sizing, specification, xschem
+from mika_sizer import benches, cmfb, sizing, specification, xschem
 from mika_sizer.layout import MARKER, folder_kind
 
-BENCHES = ("ac",)
+BENCHES = ("ac", "loop", "cmfb", "offset")
+CMFB_PASSES = 3
 
 # What a design folder may hold: the files of size, and the folders that later commands write into it
-SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice")
-SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}.spice" for bench in BENCHES)
+SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice", "cmfb.sch", "cmfb.sym",
+              "cmfb.spice")
+SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}{form}.spice" for bench in BENCHES for form in ("", ".short"))
 LAYOUT_FILES = ("ota.gds", "check.txt", "check.txt.partial")
 OPERATING_FILES = (".spiceinit", "op.spice", "run.log", "run.out")
-LATER_FOLDERS = ("layout", "operating", "views")
+LATER_FOLDERS = ("layout", "operating", "verify", "views")
 
 
 class OutputError(Exception):
@@ -70,16 +72,69 @@ def report(point):
     rows = [[name, f"{term['weight']:.2f}", f"{term['threshold_mv']:.3f}", f"{term['beta_mv']:.3f}",
              f"{term['total_mv']:.3f}"] for name, term in point["offset"]["terms"].items()]
     lines += [_table(rows, ["pair", "weight", "threshold (mV)", "current factor (mV)", "total (mV)"]), ""]
+    lines += cmfb_report(point["cmfb"])
     return "\n".join(lines)
 
 
+def cmfb_report(cell):
+    """The CMFB part of the design point report."""
+    lines = ["Common-mode feedback", "--------------------", "",
+             f"Cc and Cs are {cell['cc_pf']:g} pF each, the least capacitance that keeps the refresh error and "
+             f"the step left on cmc within the target at every corner. Every switch is a transmission gate. Its "
+             f"PMOS is {cell['pmos_ratio']:g} times the width of its NMOS, the ratio whose charge cancels the "
+             f"NMOS's well enough for the least capacitance. The two switches in series with Cs in each phase "
+             f"share the R times Cs target at ss_cold, {cell['top_share']:.0%} of it for the switch on the top "
+             f"plate, which passes a low node where its PMOS is off. The resistances were simulated in ngspice.",
+             ""]
+    rows = [[role, f"{width:.2f}", f"{cell['switch_nodes_v'][role]:.3f}",
+             f"{cell['switch_resistance_kohm'][role]:.1f}"] for role, width in cell["switch_widths_um"].items()]
+    lines += [_table(rows, ["switch", "NMOS W (um)", "node at ss_cold (V)", "R at ss_cold in ngspice (kOhm)"]), ""]
+    lines += [f"R times Cs at ss_cold is {cell['switch_rc_ns']['phi1']:.2f} ns in phi1 and "
+              f"{cell['switch_rc_ns']['phi2']:.2f} ns in phi2.", ""]
+    rows = []
+    for name, figures in cell["predictions"].items():
+        error = cell["refresh_errors_mv"][name]
+        rows.append([name, f"{error['refresh_mv']:.2f}", f"{error['cmc_step_mv']:.2f}",
+                     f"{figures['sense_phi1']:.2f}", f"{figures['sense_phi2']:.2f}",
+                     f"{figures['crossover_phi1_mhz']:.1f}", f"{figures['crossover_phi2_mhz']:.1f}",
+                     f"{figures['pm_deg']:.1f}"])
+    lines += [_table(rows, ["corner", "refresh error (mV)", "cmc step (mV)", "sense phi1", "sense phi2",
+                            "crossover phi1 (MHz)", "crossover phi2 (MHz)", "PM (deg)"]), ""]
+    rows = [[device["name"], device["model"], f"{device['w']:.2f}", f"{device['l']:.2f}",
+             " ".join(device[key] for key in (("plus", "minus") if device["model"] == "cap_cmim"
+                                              else ("d", "g", "s", "b"))), device["reason"]]
+            for device in cell["devices"]]
+    lines += [_table(rows, ["name", "model", "W (um)", "L (um)", "nets", "reason"]), ""]
+    return lines
+
+
 def build(spec, lut_dir, command, log=print):
-    """Size the OTA and return its design point, predicted from the devices as written."""
+    """Size the OTA and its CMFB and return the design point, predicted from the devices as written."""
     tables = sizing.Tables(lut_dir, spec)
     coefficients = sizing.load_coefficients(Path(lut_dir) / "mismatch.json", spec)
-    log("size: input pair, loads, cascodes and bias network")
-    best = sizing.size_ota(spec, tables, coefficients, log=log)
-    stage = spec.stage
+
+    # Size the core for its load alone, then the CMFB from the core's bias voltages, then the core again with the
+    # CMFB capacitors on its outputs. A CMFB that comes out smaller keeps the capacitors the core was sized for.
+    capacitors = 0.0
+    for attempt in range(1, CMFB_PASSES + 1):
+        loaded = sizing.with_cmfb(spec, capacitors, capacitors)
+        log(f"size: input pair, loads, cascodes and bias network with {2 * capacitors:g} pF of CMFB capacitors "
+            f"on each output")
+        best = sizing.size_ota(loaded, tables, coefficients, log=log)
+        volts = {name: result["volts"] for name, result in best["analysis"].items()}
+        with tempfile.TemporaryDirectory(prefix="mika-sizer-switches-") as folder:
+            sized = cmfb.size(loaded, tables, volts, least_pf=capacitors, folder=folder)
+        log(f"size: CMFB Cc and Cs {sized['cc_pf']:g} pF each, switches "
+            + ", ".join(f"{role} {width:g} um" for role, width in sized["widths_um"].items())
+            + f", PMOS {sized['pmos_ratio']:g} times the NMOS")
+        if sized["cc_pf"] == capacitors:
+            break
+        capacitors = sized["cc_pf"]
+    else:
+        raise sizing.SizingError(f"the CMFB capacitors did not settle in {CMFB_PASSES} passes of the core sizing")
+    loop = cmfb.loop(loaded, best["analysis"], sized)
+    cmfb.check_loop(loaded, best["analysis"], loop)
+    stage = loaded.stage
     return {
         "cell": "ota",
         "ports": list(sizing.PORTS),
@@ -99,6 +154,7 @@ def build(spec, lut_dir, command, log=print):
         "predictions": best["analysis"],
         "devices": best["devices"],
         "rows": best["layout_rows"],
+        "cmfb": cmfb.cell(sized, loop, command),
     }
 
 
@@ -179,8 +235,9 @@ def run(spec_path, out_dir, lut_dir, log=print):
         (work / MARKER).write_text("size\n")
         (work / "design.json").write_text(json.dumps(point, indent=1) + "\n")
         (work / "design_point.rst").write_text(report(point))
-        log("size: schematic, symbol and netlist by xschem")
+        log("size: schematics, symbols and netlists of ota and cmfb by xschem")
         xschem.write_cell(point, work, command=command)
+        xschem.write_cell(point["cmfb"], work, command=command)
         for bench in BENCHES:
             log(f"size: body deck of bench {bench}")
             benches.netlist(bench, work, command=command, parameters=specification.bench_parameters(spec))

@@ -54,6 +54,10 @@ def mos_corner_lib() -> Path:
     return _kit_file("libs.tech/ngspice/models/cornerMOSlv.lib")
 
 
+def capacitor_corner_lib() -> Path:
+    return _kit_file("libs.tech/ngspice/models/cornerCAP.lib")
+
+
 def mos_mismatch_lib() -> Path:
     return _kit_file("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib")
 
@@ -94,6 +98,14 @@ def check_section(section: str) -> str:
         known = ", ".join(corner_sections())
         raise KitError(f"unknown model section {section!r} (the kit has {known})")
     return section
+
+
+def capacitor_include(section: str = "cap_typ") -> str:
+    """Deck line that loads one section of the capacitor corner library, for the MIM capacitors."""
+    path = capacitor_corner_lib()
+    if section not in _corner_sections(path):
+        raise KitError(f"unknown capacitor section {section!r} (the kit has {', '.join(_corner_sections(path))})")
+    return f".lib {path} {section}"
 
 
 def check_device(device: str) -> str:

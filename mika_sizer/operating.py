@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mika_sizer import kit, ngspice, specification
+from mika_sizer import benches, kit, ngspice, specification
 
 # Bounds the design sets for itself
 PAIR_CURRENT_TOLERANCE = 0.03
@@ -167,21 +167,22 @@ def body_lines(body):
     return lines[:starts[0]] + lines[ends[0] + 1:], starts[0]
 
 
-def deck(corner, netlist_path, body, pair):
-    """Operating-point deck of one corner."""
-    if re.search(r"\s", str(netlist_path)):
-        raise OperatingError(f"{netlist_path}: a path with blanks cannot be an .include")
+def deck(corner, netlist_paths, body, pair):
+    """Operating-point deck of one corner, with the netlist of every cell the bench holds."""
+    for path in netlist_paths:
+        if re.search(r"\s", str(path)):
+            raise OperatingError(f"{path}: a path with blanks cannot be an .include")
     try:
-        model = kit.model_include(corner.section)
+        models = [kit.model_include(corner.section), kit.capacitor_include()]
     except kit.KitError as error:
         raise OperatingError(str(error)) from None
     kept, place = body_lines(body)
     lines = [
         f"* operating point of {CELL} at corner {corner.name}",
-        model,
+        *models,
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-        f".include {netlist_path}",
+        *(f".include {path}" for path in netlist_paths),
         *kept[:place],
         *control_block(pair),
         *kept[place:],
@@ -315,8 +316,9 @@ def compare(design_dir, log=print):
 
     # Read the cell netlist and the bench body
     netlist_path = design_dir / f"{CELL}.spice"
+    netlist_paths = [design_dir / f"{cell}.spice" for cell in benches.cells(BENCH)]
     body_path = design_dir / "benches" / f"{BENCH}.spice"
-    for path in (netlist_path, body_path):
+    for path in (*netlist_paths, body_path):
         if not path.is_file():
             raise OperatingError(f"{path}: not found")
     pair = pair_instances(netlist_path.read_text(), design)
@@ -328,7 +330,7 @@ def compare(design_dir, log=print):
     for corner in spec.corners:
         if not CORNER_NAME.fullmatch(corner.name):
             raise OperatingError(f"corner name {corner.name!r} cannot name a run folder")
-        jobs.append(ngspice.Job(deck(corner, netlist_path, body, pair), design_dir / "operating" / corner.name,
+        jobs.append(ngspice.Job(deck(corner, netlist_paths, body, pair), design_dir / "operating" / corner.name,
                                 name="op.spice", label=corner.name))
         log(f"operating: corner {corner.name}: {corner.section}, {corner.vdd:g} V, {corner.temp:g} C")
 

@@ -1,5 +1,6 @@
 """Folded-cascode sizing by gm/ID"""
 
+import dataclasses
 import json
 import math
 import re
@@ -38,6 +39,17 @@ LEAST_FINGER_UM = 0.15
 
 class SizingError(RuntimeError):
     """No design meets the targets, or a table is missing."""
+
+
+def with_cmfb(spec, cc_pf, cs_pf):
+    """The specification with the CMFB capacitors that load each output, which the core sizing counts."""
+    return dataclasses.replace(spec, stage={**spec.stage, "cmfb_cc_pf": cc_pf, "cmfb_cs_pf": cs_pf})
+
+
+def _cmfb_load(stage):
+    if "cmfb_cc_pf" not in stage or "cmfb_cs_pf" not in stage:
+        raise SizingError("the stage holds no CMFB capacitors; size the core with sizing.with_cmfb")
+    return stage["cmfb_cc_pf"] + stage["cmfb_cs_pf"]
 
 
 # Tables
@@ -445,7 +457,7 @@ def fold_share(pair, source, cascode):
 def _figures(spec, devices, points, volts, supply):
     stage = spec.stage
     load = stage["load_pf"] * 1e-12
-    cmfb = (stage["cmfb_cc_pf"] + stage["cmfb_cs_pf"]) * 1e-12
+    cmfb = _cmfb_load(stage) * 1e-12
     sampling = stage["sampling_pf"] * 1e-12
     feedback = stage["feedback_pf"] * 1e-12
     pair, psrc, pcas, ncas, nsink = (points[name] for name in ("pair", "psrc", "pcas", "ncas", "nsink"))
@@ -801,7 +813,7 @@ def size_ota(spec, tables, coefficients, log=print):
     """Run the sizing procedure; return the design and its record of choices."""
     stage, targets = spec.stage, spec.targets
     check_headroom(spec, tables)
-    fixed_load = (stage["load_pf"] + stage["cmfb_cc_pf"] + stage["cmfb_cs_pf"]) * 1e-12
+    fixed_load = (stage["load_pf"] + _cmfb_load(stage)) * 1e-12
     source_gmid = 2.0 / (VDS_SOURCE_V - HEADROOM_MARGIN_V)
     sink_gmid = 2.0 / (VDS_SINK_V - HEADROOM_MARGIN_V)
     lengths = [length for length in LOAD_LENGTHS_UM if round(length, 6) in tables.lengths]
@@ -937,6 +949,7 @@ def finalise(spec, tables, coefficients, design, pair, source_gmid, sink_gmid):
     analysis = analyse(spec, tables, written)
     offset, details = offset_of(written, analysis["tt"]["points"], coefficients)
     for result in analysis.values():
+        result["cmc_gate_ff"] = 2 * result["points"]["nsink"]["cgg"] * 1e15
         del result["points"]
     return {"input_current": record["input_current"], "cascode_current": record["cascode_current"],
             "source_current": record["source_current"], "record": record, "devices": devices,

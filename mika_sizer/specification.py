@@ -54,8 +54,6 @@ STAGE_KEYS = {
     "feedback_pf": (0.01, 100.0),
     "ibias_ua": (0.1, 1000.0),
     "swing_vpp": (0.0, 3.3),
-    "cmfb_cc_pf": (0.0, 10.0),
-    "cmfb_cs_pf": (0.0, 10.0),
 }
 
 # Side and range of each limit, a low bound of None meaning above zero
@@ -75,6 +73,8 @@ TARGET_KEYS = {
     "supply_current_ua": (0.1, 100000.0),
     "folding_pole_ratio": (1.0, 20.0),
     "feedback_factor_min": (0.05, 1.0),
+    "cmfb_refresh_error_mv": (0.01, 100.0),
+    "switch_rc_ns": (0.1, 1000.0),
 }
 
 # The input and output common modes must leave the PMOS sources this much VDS at the lowest supply
@@ -239,4 +239,6 @@ def bench_parameters(spec):
         "iref": _spice_value(spec.stage["ibias_ua"], "u"),
         "vicm": _spice_value(spec.stage["vicm_v"]),
         "vocm": "{vdd/2}" if vocm == "half_supply" else _spice_value(float(vocm)),
+        "csample": _spice_value(spec.stage["sampling_pf"], "p"),
+        "cfeed": _spice_value(spec.stage["feedback_pf"], "p"),
     }

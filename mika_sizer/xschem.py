@@ -15,9 +15,16 @@ FILE_VERSION = "xschem version=3.4.7 file_version=1.2"
 KIT_SYMBOLS = {
     "sg13_lv_nmos": "sg13g2_pr/sg13_lv_nmos.sym",
     "sg13_lv_pmos": "sg13g2_pr/sg13_lv_pmos.sym",
+    "cap_cmim": "sg13g2_pr/cap_cmim.sym",
 }
+CAPACITORS = ("cap_cmim",)
 DEVICE_KEYS = ("name", "model", "w", "l", "ng", "d", "g", "s", "b")
+CAPACITOR_KEYS = ("name", "model", "w", "l", "plus", "minus")
 TERMINALS = ("d", "g", "s", "b")
+CAPACITOR_TERMINALS = ("plus", "minus")
+
+# Symbol pin of each capacitor terminal; the top plate (PLUS of the kit's model) is c0
+CAPACITOR_PINS = {"plus": "c0", "minus": "c1"}
 PLAIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 DIRECTIONS = {
     "inp": "in", "inn": "in", "cmc": "in", "ibias": "in",
@@ -118,17 +125,27 @@ def check_design(design):
     for index, device in enumerate(devices):
         check_device(device, index, names)
 
-    used = {device[terminal].lower() for device in devices for terminal in TERMINALS}
+    used = {device[terminal].lower() for device in devices for terminal in terminals(device)}
     unused = [port for port in ports if port.lower() not in used]
     if unused:
         raise ValueError(f"port {unused[0]} of {cell} reaches no device")
+
+    directions = design.get("directions", {})
+    if not isinstance(directions, dict) or any(port not in ports or side not in PIN_SYMBOLS
+                                                for port, side in directions.items()):
+        raise ValueError(f"the port directions of {cell} name a port it lacks or a direction other than "
+                         f"{', '.join(PIN_SYMBOLS)}")
+
+
+def terminals(device):
+    return CAPACITOR_TERMINALS if device.get("model") in CAPACITORS else TERMINALS
 
 
 def check_device(device, index, names):
     if not isinstance(device, dict):
         raise ValueError(f"device {index} of the design point is not an object")
     label = device.get("name") or f"number {index}"
-    for key in DEVICE_KEYS:
+    for key in (CAPACITOR_KEYS if device.get("model") in CAPACITORS else DEVICE_KEYS):
         if key not in device:
             raise ValueError(f"device {label} has no '{key}'")
 
@@ -145,16 +162,19 @@ def check_device(device, index, names):
         value = device[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"device {name} has {key} = {value!r}, not a positive size in um")
-    fingers = device["ng"]
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"device {name} has ng = {fingers!r}, not a whole number of fingers")
-    for terminal in TERMINALS:
+    if device["model"] not in CAPACITORS:
+        fingers = device["ng"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise ValueError(f"device {name} has ng = {fingers!r}, not a whole number of fingers")
+    for terminal in terminals(device):
         net = device[terminal]
         if not isinstance(net, str) or not PLAIN_NAME.fullmatch(net):
             raise ValueError(f"device {name} has {terminal} = {net!r}, which is empty or not a plain net name")
 
 
-def direction(port):
+def direction(port, design=None):
+    if design and port in design.get("directions", {}):
+        return design["directions"][port]
     if port.lower() in DIRECTIONS:
         return DIRECTIONS[port.lower()]
     return "inout"
@@ -174,10 +194,15 @@ def symbol_pins(path):
 
 
 def kit_pins():
+    """Pin centres of each kit symbol, by the design point's terminal names."""
     found = {}
     for model, symbol in KIT_SYMBOLS.items():
         pins = symbol_pins(kit_folder() / symbol)
-        if set(pins) != set(TERMINALS):
+        if model in CAPACITORS:
+            if set(pins) != set(CAPACITOR_PINS.values()):
+                raise XschemError(f"kit symbol {symbol} has pins {' '.join(sorted(pins))}, not c0 c1")
+            pins = {terminal: pins[pin] for terminal, pin in CAPACITOR_PINS.items()}
+        elif set(pins) != set(TERMINALS):
             raise XschemError(f"kit symbol {symbol} has pins {' '.join(sorted(pins))}, not b d g s")
         found[model] = pins
     return found
@@ -221,7 +246,7 @@ def schematic_text(design, command):
 
     # Place the ports in design order
     for index, port in enumerate(design["ports"]):
-        symbol = PIN_SYMBOLS[direction(port)]
+        symbol = PIN_SYMBOLS[direction(port, design)]
         lines.append(instance(symbol, PORT_COLUMN, 20 * index, {"name": f"p{index + 1}", "lab": port}))
 
     # Place one schematic row per layout row
@@ -235,14 +260,14 @@ def schematic_text(design, command):
             lines.append(f"T {{{row}}} -120 {coordinate(y - 10)} 0 1 0.4 0.4 {{}}")
         for column, device in enumerate(members):
             x = DEVICE_PITCH * column
-            properties = {
-                "name": device["name"], "l": size(device["l"]), "w": size(device["w"]),
-                "ng": device["ng"], "m": 1, "model": device["model"], "spiceprefix": "X",
-            }
+            properties = {"name": device["name"], "l": size(device["l"]), "w": size(device["w"])}
+            if device["model"] not in CAPACITORS:
+                properties["ng"] = device["ng"]
+            properties.update({"m": 1, "model": device["model"], "spiceprefix": "X"})
             lines.append(instance(KIT_SYMBOLS[device["model"]], x, y, properties))
 
             # Label each pin with its net
-            for terminal in TERMINALS:
+            for terminal in terminals(device):
                 net = device[terminal]
                 px, py = pins[device["model"]][terminal]
                 lx, ly = label_place(px, py)
@@ -256,12 +281,12 @@ def schematic_text(design, command):
     return "\n".join(lines) + "\n"
 
 
-def symbol_places(ports):
+def symbol_places(ports, design=None):
     """Pin and stub ends of every port: inputs left, outputs right, supplies above and grounds below."""
-    left = [port for port in ports if direction(port) == "in"]
-    right = [port for port in ports if direction(port) == "out"]
-    bottom = [port for port in ports if direction(port) == "inout" and port.lower() in GROUND_NAMES]
-    top = [port for port in ports if direction(port) == "inout" and port not in bottom]
+    left = [port for port in ports if direction(port, design) == "in"]
+    right = [port for port in ports if direction(port, design) == "out"]
+    bottom = [port for port in ports if direction(port, design) == "inout" and port.lower() in GROUND_NAMES]
+    top = [port for port in ports if direction(port, design) == "inout" and port not in bottom]
 
     rows = max(len(left), len(right), 1)
     first = -20 * (rows // 2)
@@ -282,7 +307,7 @@ def symbol_places(ports):
 
 def symbol_text(design, command):
     ports = design["ports"]
-    places, (x1, y1, x2, y2) = symbol_places(ports)
+    places, (x1, y1, x2, y2) = symbol_places(ports, design)
     lines = [file_header(command), "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}"]
 
@@ -294,7 +319,7 @@ def symbol_text(design, command):
     for port in ports:
         px, py, _, _ = places[port]
         box = " ".join(coordinate(value) for value in (px - 2.5, py - 2.5, px + 2.5, py + 2.5))
-        lines.append(f"B 5 {box} {{name={port} dir={direction(port)}}}")
+        lines.append(f"B 5 {box} {{name={port} dir={direction(port, design)}}}")
 
     # Draw the stubs and pin names
     for port in ports:
@@ -314,7 +339,9 @@ def symbol_text(design, command):
 # Netlist
 
 def expected_line(device):
-    nets = " ".join(device[terminal] for terminal in TERMINALS)
+    nets = " ".join(device[terminal] for terminal in terminals(device))
+    if device["model"] in CAPACITORS:
+        return f"X{device['name']} {nets} {device['model']} w={size(device['w'])} l={size(device['l'])} m=1"
     return f"X{device['name']} {nets} {device['model']} w={size(device['w'])} l={size(device['l'])} ng={device['ng']} m=1"
 
 

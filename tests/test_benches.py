@@ -1,4 +1,4 @@
-"""Tests of the ac bench"""
+"""Tests of the bench body decks"""
 
 import json
 import math
@@ -16,23 +16,67 @@ from mika_sizer import benches, specification, xschem
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 IDEAL_OTA = CASES / "xschem" / "ideal_ota.spice"
+IDEAL_CMFB = CASES / "xschem" / "ideal_cmfb.spice"
+TWO_POLE_OTA = CASES / "xschem" / "two_pole_ota.spice"
 SPEC = ROOT / "specs" / "cds_column.yaml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 SPICEINIT = Path(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 KIT_MODELS = Path(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
 XDUT = "xdut inp inn outp outn cmc vbn ibias vdd vss ota"
+XCMFB = "xcmfb outp outn vocm vbn cmc phi1 phi1b phi2 phi2b vdd vss cmfb"
 PARAMETERS = [".param cload=1p", ".param iref=10u", ".param vicm=0.65", ".param vocm={vdd/2}"]
+CMFB_PORTS = ["outp", "outn", "vocm", "vbn", "cmc", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]
+CMFB_DIRECTIONS = {"outp": "in", "outn": "in", "vocm": "in", "vbn": "in", "cmc": "out",
+                   "phi1": "in", "phi1b": "in", "phi2": "in", "phi2b": "in"}
+
+# Each output's load from the stand-in CMFB in phi2 (Cc and Cs), and its own supply resistor
+CMFB_LOAD = 0.2e-12
+CMFB_RDD = 120e3
+
+BENCH_PARAMETERS = {
+    "ac": PARAMETERS,
+    "loop": PARAMETERS + [".param csample=1p", ".param cfeed=1p"],
+    "cmfb": PARAMETERS,
+    "offset": PARAMETERS[1:],
+}
+INSTANCES = {
+    "ac": [XDUT, XCMFB],
+    "loop": [XDUT, "xcmfb loadp loadn vocm vbn cmc phi1 phi1b phi2 phi2b vdd vss cmfb"],
+    "cmfb": [XDUT, "xcmfb outp outn vocm vbn cmc_cmfb phi1 phi1b phi2 phi2b vdd vss cmfb"],
+    "offset": [XDUT, XCMFB],
+}
+IN_PHI1 = ["Vphi1 phi1 vss {vdd}", "Vphi1b phi1b vss 0", "Vphi2 phi2 vss 0", "Vphi2b phi2b vss {vdd}"]
+IN_PHI2 = ["Vphi1 phi1 vss 0", "Vphi1b phi1b vss {vdd}", "Vphi2 phi2 vss {vdd}", "Vphi2b phi2b vss 0"]
+CLOCKS = {
+    "ac": IN_PHI2,
+    "loop": IN_PHI2,
+    "cmfb": ["Vphi1 phi1 vss {phase == 1 ? vdd : 0}", "Vphi1b phi1b vss {phase == 1 ? 0 : vdd}",
+             "Vphi2 phi2 vss {phase == 2 ? vdd : 0}", "Vphi2b phi2b vss {phase == 2 ? 0 : vdd}"],
+    "offset": IN_PHI1,
+}
 
 pytestmark = pytest.mark.skipif(not PDK_ROOT, reason="needs PDK_ROOT for the kit's xschem files")
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not SPICEINIT.is_file(),
                                    reason="needs ngspice and the kit's .spiceinit")
 
 
+def write_cmfb_views(folder, command):
+    """Symbol and schematic of cmfb that the benches can netlist against, in the style of the cell's own."""
+    # Drive cmc from one device, since xschem's check refuses an output pin that nothing drives
+    design = {"cell": "cmfb", "ports": CMFB_PORTS, "directions": CMFB_DIRECTIONS,
+              "devices": [{"name": "M1", "model": "sg13_lv_nmos", "w": 1.0, "l": 0.13, "ng": 1,
+                           "d": "cmc", "g": "vss", "s": "vss", "b": "vss"}]}
+    (folder / "cmfb.sym").write_text(xschem.symbol_text(design, command))
+    (folder / "cmfb.sch").write_text(xschem.schematic_text(design, command))
+
+
 def write_design(folder, spec_path, command):
-    print(f"writing ota views and the ac body deck of {spec_path.name} into {folder}")
+    print(f"writing ota and cmfb views and the body decks of {spec_path.name} into {folder}")
     xschem.write_cell(json.loads((CASES / "ota_design_point.json").read_text()), folder)
+    write_cmfb_views(folder, command)
     parameters = specification.bench_parameters(specification.load(spec_path))
-    benches.netlist("ac", folder, command, parameters)
+    for bench in benches.BENCHES:
+        benches.netlist(bench, folder, command, parameters)
     return folder
 
 
@@ -47,15 +91,28 @@ def body(design_dir):
 
 
 @pytest.fixture(scope="module")
-def other_body(tmp_path_factory):
-    """Body deck of a stage with 2 pF loads, 20 uA reference and common modes of 0.5 V in and 0.55 V out."""
+def decks(design_dir):
+    """Body and short form of every bench."""
+    folder = design_dir / "benches"
+    return {bench: ((folder / f"{bench}.spice").read_text(), (folder / f"{bench}.short.spice").read_text())
+            for bench in benches.BENCHES}
+
+
+@pytest.fixture(scope="module")
+def other_design(tmp_path_factory):
+    """Design folder of a stage with 2 pF loads, 20 uA reference, common modes of 0.5 V in and 0.55 V out, and
+    1.5 pF sampling and 0.75 pF feedback capacitors."""
     data = yaml.safe_load(SPEC.read_text())
-    data["stage"].update(load_pf=2.0, ibias_ua=20, vicm_v=0.5, vocm=0.55)
+    data["stage"].update(load_pf=2.0, ibias_ua=20, vicm_v=0.5, vocm=0.55, sampling_pf=1.5, feedback_pf=0.75)
     folder = tmp_path_factory.mktemp("other")
     spec_path = folder / "other.yaml"
     spec_path.write_text(yaml.safe_dump(data))
-    design = write_design(folder / "design", spec_path, "pytest tests/test_benches.py other stage")
-    return (design / "benches" / "ac.spice").read_text()
+    return write_design(folder / "design", spec_path, "pytest tests/test_benches.py other stage")
+
+
+@pytest.fixture(scope="module")
+def other_body(other_design):
+    return (other_design / "benches" / "ac.spice").read_text()
 
 
 def before_end(text, lines):
@@ -116,9 +173,11 @@ def test_parameters_follow_the_specification(other_body):
 def test_netlist_without_parameters_fails(tmp_path):
     print("netlisting the ac bench with no parameters")
     xschem.write_cell(json.loads((CASES / "ota_design_point.json").read_text()), tmp_path)
+    write_cmfb_views(tmp_path, "pytest tests/test_benches.py")
     with pytest.raises(xschem.XschemError, match=re.escape("uses {cload} without a .param of cload")):
         benches.netlist("ac", tmp_path)
     assert not (tmp_path / "benches" / "ac.spice").exists()
+    assert not (tmp_path / "benches" / "ac.short.spice").exists()
 
 
 @pytest.mark.parametrize("parameters, words", [
@@ -132,9 +191,11 @@ def test_netlist_without_parameters_fails(tmp_path):
 def test_netlist_refuses_bad_parameters(design_dir, parameters, words):
     print(f"netlisting the ac bench with {parameters}")
     before = (design_dir / "benches" / "ac.spice").read_text()
+    short = (design_dir / "benches" / "ac.short.spice").read_text()
     with pytest.raises(ValueError, match=re.escape(words)):
         benches.netlist("ac", design_dir, parameters=parameters)
     assert (design_dir / "benches" / "ac.spice").read_text() == before
+    assert (design_dir / "benches" / "ac.short.spice").read_text() == short
 
 
 def test_netlist_refuses_a_stage_constant_of_the_schematic(tmp_path, monkeypatch, design_dir):
@@ -215,6 +276,201 @@ def test_drop_subcircuits():
     assert kept == "xdut a b ota\n\n\n.subckt other a b\nR1 a b 1k\n.ends\n.end\n"
 
 
+# Every bench
+
+def deck_lines(text):
+    return text.splitlines()
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_every_bench_has_title_instances_and_parameters(decks, bench):
+    lines = deck_lines(decks[bench][0])
+    count = len(BENCH_PARAMETERS[bench])
+    print(f"{bench}: {lines[0]}")
+    assert lines[0] == benches.BENCHES[bench]["title"]
+    assert lines[0].startswith(f"* {bench} bench of ota and cmfb: ")
+    assert lines[1] == f"* Netlisted by xschem from benches/{bench}.sch with: pytest tests/test_benches.py"
+    assert lines[2:2 + count] == BENCH_PARAMETERS[bench]
+    assert lines[2 + count] == f"**.subckt {bench}"
+    assert [line for line in lines if line.startswith("x")] == INSTANCES[bench]
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_every_bench_holds_no_condition_and_no_cell(decks, bench):
+    print(f"{bench}: looking for conditions and cells in the body and the short form")
+    for text in decks[bench]:
+        assert not re.search(r"(?im)^\s*\.(lib|temp|include|model|subckt)\b", text)
+        assert not re.search(r"(?im)^\s*\.param\b.*\bvdd\s*=", text)
+        assert not re.search(r"(?im)^\s*\.options?\b.*seed", text)
+        assert not re.search(r"(?im)^\s*setseed\b", text)
+        assert "sch_path" not in text
+        assert re.search(r"(?m)^Vsupply vdd 0 \{vdd\}$", text)
+        assert all("m=" not in line for line in text.splitlines() if line.startswith("x"))
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_clocks_are_static(decks, bench):
+    lines = deck_lines(decks[bench][0])
+    found = [line.strip() for line in lines if line.startswith("Vphi")]
+    print(f"{bench}: {found}")
+    assert found == CLOCKS[bench]
+
+
+def test_cmfb_bench_runs_phi1_then_phi2(decks):
+    lines = deck_lines(decks["cmfb"][0])
+    print(f"cmfb: {[line for line in lines if 'phase' in line or line == 'reset']}")
+    assert ".param phase=1" in lines
+    assert lines.index("alterparam phase=2") + 1 == lines.index("reset")
+    assert lines.index("meas ac pm_phi1_deg find margin_deg at=crossover_phi1_hz") < lines.index("reset")
+    assert lines.index("reset") < lines.index("meas ac pm_phi2_deg find margin_deg at=crossover_phi2_hz")
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_every_bench_prints_its_figures(decks, bench):
+    text = decks[bench][0]
+    print(f"{bench}: {', '.join(benches.BENCHES[bench]['figures'])}")
+    for figure in benches.BENCHES[bench]["figures"]:
+        assert re.search(rf"(?m)^(print {figure}|meas (ac|op) {figure} )", text), figure
+
+
+@pytest.mark.parametrize("bench, wanted", [
+    ("ac", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("loop", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55", ".param csample=1.5p",
+              ".param cfeed=0.75p"]),
+    ("cmfb", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("offset", [".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+])
+def test_every_bench_follows_the_specification(other_design, bench, wanted):
+    for name in (f"{bench}.spice", f"{bench}.short.spice"):
+        text = (other_design / "benches" / name).read_text()
+        found = [line.strip() for line in re.findall(r"(?im)^\s*\.param\b.*$", text)]
+        print(f"other stage, {name}: {found}")
+        assert found[:len(wanted)] == wanted
+        assert found[len(wanted):] == ([".param phase=1"] if bench == "cmfb" else [])
+        benches.check_body(text, bench)
+
+
+def test_loop_network_takes_the_stage(decks):
+    lines = deck_lines(decks["loop"][0])
+    print(f"loop: {len(lines)} lines")
+    for line in ("Csp inp bottom {csample}", "Csn inn bottom {csample}", "Cfp loadn inp {cfeed}",
+                 "Cfn loadp inn {cfeed}", "Cloadp loadp vss {cload}", "Cloadn loadn vss {cload}",
+                 "Vinjp outp loadp dc 0 ac 1", "Vinjn outn loadn dc 0 ac 1 180", "Iinjp vss loadp dc 0 ac 0",
+                 "Iinjn vss loadn dc 0 ac 0 180", "Lbottom bottom vss 1T", "Lcm cmset cmc 1T"):
+        assert any(text.startswith(line) for text in lines), line
+
+
+def test_cmfb_probe_breaks_cmc_between_the_cells(decks):
+    lines = deck_lines(decks["cmfb"][0])
+    print(f"cmfb: {len(lines)} lines")
+    for line in ("Vprobe cmc_cmfb cmc dc 0 ac 1", "Iprobe vss cmc dc 0 ac 0", "Cloadp outp vss {cload}",
+                 "Cloadn outn vss {cload}", "Cinp inp vss 1 ", "Cinn inn vss 1 ", "Lcm cmset cmc 1T"):
+        assert any(text.startswith(line) for text in lines), line
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_short_form(decks, bench):
+    body, short = decks[bench]
+    points = benches.BENCHES[bench]["short_points"]
+    body_lines, short_lines = deck_lines(body), deck_lines(short)
+    print(f"{bench}: {short_lines[0]}")
+    assert short_lines[0].startswith(body_lines[0] + " (short form")
+    assert len(short_lines) == len(body_lines)
+    changed = [(old, new) for old, new in zip(body_lines[1:], short_lines[1:]) if old != new]
+    if points is None:
+        assert changed == []
+        return
+    assert changed
+    for old, new in changed:
+        assert re.fullmatch(r"ac dec \d+ \S+ \S+", old)
+        assert new == re.sub(r"^ac dec \d+", f"ac dec {points}", old)
+        assert int(old.split()[2]) > points
+    assert len(changed) == len(re.findall(r"(?m)^ac dec ", body))
+    benches.check_body(short, bench)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("* title\n.control\nop\n.endc\n.end\n", "no 'ac dec' line to shorten"),
+    ("* title\n.control\nac dec 20 1k 10G\n.endc\n.end\n",
+     "runs 20 AC points per decade, not more than the short form's 20"),
+    ("* title\n.control\nac dec 50 1k 10G\nac dec 19 1k 10G\n.endc\n.end\n", "runs 19 AC points per decade"),
+])
+def test_short_form_refuses_a_body_it_cannot_shorten(text, words):
+    print(f"shortening {text.splitlines()[2:-2]}")
+    with pytest.raises(xschem.XschemError, match=re.escape(words)):
+        benches.short_form(text, "loop")
+
+
+def test_short_form_of_offset_changes_only_the_title():
+    print("shortening an offset body")
+    assert benches.short_form("* offset title\nop\n.end\n", "offset") == "* offset title (short form)\nop\n.end\n"
+
+
+@pytest.mark.parametrize("bench, edit, words", [
+    ("loop", lambda text: text.replace(".param csample=1p\n", ""), "uses {csample} without a .param of csample"),
+    ("loop", lambda text: text.replace(".param cfeed=1p\n", ""), "uses {cfeed} without a .param of cfeed"),
+    ("loop", lambda text: text.replace("{cfeed}", "1p"), "never uses {cfeed}"),
+    ("ac", lambda text: text.replace(".param cload=1p\n", ".param cload=1p\n.param csample=1p\n"),
+     "sets csample, which bench ac does not use"),
+    ("offset", lambda text: text.replace(".param iref=10u\n", ".param cload=1p\n.param iref=10u\n"),
+     "sets cload, which bench offset does not use"),
+    ("cmfb", lambda text: text.replace(".param cload=1p\n", ".param cload=1p\n.param cfeed=1p\n"),
+     "sets cfeed, which bench cmfb does not use"),
+    ("cmfb", lambda text: text.replace("print pm_deg\n", ""), "never prints pm_deg"),
+    ("cmfb", lambda text: text.replace("meas ac pm_phi2_deg", "meas ac pm_two_deg"), "never prints pm_phi2_deg"),
+    ("loop", lambda text: text.replace("print crossover_mhz\n", ""), "never prints crossover_mhz"),
+    ("offset", lambda text: text.replace("print vos_mv\n", "print vos\n"), "never prints vos_mv"),
+    ("loop", lambda text: text.replace("xcmfb loadp loadn", "xcmfb outp outn"), "reads"),
+    ("cmfb", lambda text: text.replace("cmc_cmfb phi1", "cmc phi1"), "reads"),
+    ("offset", lambda text: text.replace("vbn cmc phi1 phi1b phi2 phi2b", "vbn cmc phi2 phi2b phi1 phi1b"), "reads"),
+    ("ac", lambda text: text.replace(XCMFB, ""), "holds 0 instances named xcmfb"),
+    ("ac", lambda text: text.replace(XCMFB, XCMFB + "\n" + XCMFB), "holds 2 instances named xcmfb"),
+    ("offset", lambda text: text.replace(XCMFB, XCMFB + " m=2"), "carries m="),
+    ("loop", lambda text: before_end(text, ".subckt cmfb a b\n.ends"), "still defines cmfb"),
+    ("cmfb", lambda text: text.replace("Vsupply vdd 0 {vdd}", "Vsupply vdd 0 1.2"), "from {vdd}"),
+    ("offset", lambda text: text.replace("**.subckt offset", ".option seed=12"), "an .option seed"),
+    ("offset", lambda text: text.replace("**.subckt offset", ".lib cornerMOSlv.lib mos_tt_mismatch"), "a .lib line"),
+    ("loop", lambda text: text.rsplit(".end", 1)[0], "cut off"),
+])
+def test_check_body_rejects_in_every_bench(decks, bench, edit, words):
+    print(f"{bench}: expecting '{words}'")
+    for text in decks[bench]:
+        changed = edit(text)
+        assert changed != text
+        with pytest.raises(xschem.XschemError, match=re.escape(words)):
+            benches.check_body(changed, bench)
+
+
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_check_body_accepts_every_bench(decks, bench):
+    print(f"{bench}: checking the body and the short form")
+    for text in decks[bench]:
+        benches.check_body(text, bench)
+
+
+def test_missing_cmfb_symbol_fails(tmp_path):
+    print("netlisting the loop bench without cmfb views")
+    xschem.write_cell(json.loads((CASES / "ota_design_point.json").read_text()), tmp_path)
+    parameters = specification.bench_parameters(specification.load(SPEC))
+    with pytest.raises(ValueError, match="has no cmfb.sym"):
+        benches.netlist("loop", tmp_path, parameters=parameters)
+    assert not (tmp_path / "benches" / "loop.spice").exists()
+
+
+def test_netlist_writes_no_deck_of_a_failing_bench(tmp_path, monkeypatch, design_dir):
+    print("netlisting a loop schematic whose control block lost its AC sweeps")
+    schematic = (benches.BENCH_FOLDER / "loop.sch").read_text()
+    assert schematic.count("ac dec 50 1k 10G") == 2
+    (tmp_path / "loop.sch").write_text(schematic.replace("ac dec 50 1k 10G", "op"))
+    monkeypatch.setattr(benches, "BENCH_FOLDER", tmp_path)
+    before = [(design_dir / "benches" / name).read_text() for name in ("loop.spice", "loop.short.spice")]
+    parameters = specification.bench_parameters(specification.load(SPEC))
+    with pytest.raises(xschem.XschemError, match=re.escape("no 'ac dec' line to shorten")):
+        benches.netlist("loop", design_dir, parameters=parameters)
+    assert [(design_dir / "benches" / name).read_text() for name in ("loop.spice", "loop.short.spice")] == before
+
+
 # Simulation of the body deck
 
 def run_deck(folder, header, body_text):
@@ -237,18 +493,18 @@ def run_deck(folder, header, body_text):
     return figures, voids
 
 
-def ideal_header(*overrides):
-    return [".temp 27", ".param vdd=1.2", f".include {IDEAL_OTA}", *overrides]
+def ideal_header(*overrides, ota=IDEAL_OTA):
+    return [".temp 27", ".param vdd=1.2", f".include {ota}", f".include {IDEAL_CMFB}", *overrides]
 
 
 def ideal_figures(gm, ro, cload=1e-12, vdd=1.2, rdd=12e3, iref=10e-6):
-    """Hand calculation of the ac figures of the one-pole ideal OTA."""
+    """Hand calculation of the ac figures of the one-pole ideal OTA with the ideal CMFB in phi2."""
     gain = gm * ro
-    pole = 1 / (2 * math.pi * ro * cload)
+    pole = 1 / (2 * math.pi * ro * (cload + CMFB_LOAD))
     return {
         "gain_db": 20 * math.log10(gain / math.sqrt(1 + (10 / pole) ** 2)),
         "ugf_mhz": pole * math.sqrt(gain ** 2 - 1) / 1e6,
-        "idd_ua": (vdd / rdd + iref) * 1e6,
+        "idd_ua": (vdd / rdd + iref + vdd / CMFB_RDD) * 1e6,
     }
 
 
@@ -281,7 +537,8 @@ def test_figures_follow_the_specification(tmp_path, other_body):
 
 @needs_ngspice
 def test_supply_current_follows_vdd(tmp_path, body):
-    figures, voids = run_deck(tmp_path / "run", [".temp 27", ".param vdd=1.32", f".include {IDEAL_OTA}"], body)
+    figures, voids = run_deck(tmp_path / "run", [".temp 27", ".param vdd=1.32", f".include {IDEAL_OTA}",
+                                                 f".include {IDEAL_CMFB}"], body)
     assert voids == []
     assert figures["idd_ua"] == pytest.approx(ideal_figures(100e-6, 10e6, vdd=1.32)["idd_ua"], rel=1e-4)
 
@@ -299,7 +556,7 @@ def test_dc_feedback_is_negative(tmp_path, body):
 
 @needs_ngspice
 def test_crossing_just_inside_the_sweep(tmp_path, body):
-    gm = 2 * math.pi * 9.5e9 * 1e-12
+    gm = 2 * math.pi * 9.5e9 * (1e-12 + CMFB_LOAD)
     figures, voids = run_deck(tmp_path / "run", ideal_header(f".param gm={gm:.6g} ro={1000 / gm:.6g}"), body)
     assert voids == []
     assert figures["ugf_mhz"] == pytest.approx(ideal_figures(gm, 1000 / gm)["ugf_mhz"], rel=0.01)
@@ -307,7 +564,7 @@ def test_crossing_just_inside_the_sweep(tmp_path, body):
 
 @needs_ngspice
 @pytest.mark.parametrize("gm, ro", [
-    (2 * math.pi * 10.5e9 * 1e-12, 1000 / (2 * math.pi * 10.5e9 * 1e-12)),
+    (2 * math.pi * 10.5e9 * (1e-12 + CMFB_LOAD), 1000 / (2 * math.pi * 10.5e9 * (1e-12 + CMFB_LOAD))),
     (1e-8, 10e6),
 ])
 def test_missing_crossing_voids_the_run(tmp_path, body, gm, ro):
@@ -326,10 +583,63 @@ def test_missing_cell_voids_the_run(tmp_path, body):
 @needs_ngspice
 @pytest.mark.skipif(not KIT_MODELS.is_file(), reason="needs the kit's MOS models")
 def test_design_point_runs_in_the_kit(tmp_path, design_dir, body):
-    header = [f".lib {KIT_MODELS} mos_tt", ".temp 27", ".param vdd=1.2", f".include {design_dir / 'ota.spice'}"]
+    header = [f".lib {KIT_MODELS} mos_tt", ".temp 27", ".param vdd=1.2", f".include {design_dir / 'ota.spice'}",
+              f".include {IDEAL_CMFB}"]
     figures, voids = run_deck(tmp_path / "run", header, body)
-    print(f"hand-written design point at tt, 27 C, 1.2 V: {figures}")
+    print(f"hand-written design point with the ideal CMFB at tt, 27 C, 1.2 V: {figures}")
     assert voids == []
     for name in benches.BENCHES["ac"]["figures"]:
         assert math.isfinite(figures[name]), name
     assert figures["idd_ua"] > 10
+
+
+# Every bench on the stand-ins
+
+def stand_in(bench):
+    return TWO_POLE_OTA if bench in ("loop", "cmfb") else IDEAL_OTA
+
+
+@needs_ngspice
+@pytest.mark.parametrize("form", [0, 1], ids=["body", "short"])
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_every_bench_runs_on_the_stand_ins(tmp_path, decks, bench, form):
+    figures, voids = run_deck(tmp_path / "run", ideal_header(ota=stand_in(bench)), decks[bench][form])
+    print(f"{bench}, {('body', 'short form')[form]}, on {stand_in(bench).name}: {figures}")
+    assert voids == []
+    for name in benches.BENCHES[bench]["figures"]:
+        assert math.isfinite(figures[name]), name
+
+
+@needs_ngspice
+@pytest.mark.parametrize("vos", [1e-3, -2e-3])
+def test_offset_is_signed(tmp_path, decks, vos):
+    # The ideal OTA acts on v(inp) + vos, with a differential gain of gm*ro = 1000
+    figures, voids = run_deck(tmp_path / "run", ideal_header(f".param vos={vos:g}"), decks["offset"][0])
+    wanted = vos * 1e3 * 1000 / 1001
+    print(f"offset of {vos * 1e3:g} mV: printed {figures.get('vos_mv')} mV, hand {wanted:.6g} mV")
+    assert voids == []
+    assert figures["vos_mv"] == pytest.approx(wanted, abs=1e-4)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("missing", ["ota", "cmfb"])
+@pytest.mark.parametrize("bench", list(benches.BENCHES))
+def test_missing_cell_voids_every_bench(tmp_path, decks, bench, missing):
+    kept = IDEAL_CMFB if missing == "ota" else stand_in(bench)
+    figures, voids = run_deck(tmp_path / "run", [".temp 27", ".param vdd=1.2", f".include {kept}"], decks[bench][1])
+    print(f"{bench} without {missing}: {voids[:1]}")
+    assert voids
+    assert not set(figures) & set(benches.BENCHES[bench]["figures"])
+
+
+@needs_ngspice
+@pytest.mark.skipif(not KIT_MODELS.is_file(), reason="needs the kit's MOS models")
+@pytest.mark.parametrize("bench", ["loop", "cmfb", "offset"])
+def test_every_bench_runs_in_the_kit(tmp_path, design_dir, decks, bench):
+    header = [f".lib {KIT_MODELS} mos_tt", ".temp 27", ".param vdd=1.2", f".include {design_dir / 'ota.spice'}",
+              f".include {IDEAL_CMFB}"]
+    figures, voids = run_deck(tmp_path / "run", header, decks[bench][1])
+    print(f"{bench}: hand-written design point with the ideal CMFB at tt, 27 C, 1.2 V: {figures}")
+    assert voids == []
+    for name in benches.BENCHES[bench]["figures"]:
+        assert math.isfinite(figures[name]), name

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from mika_sizer import cli, design, lut
+from mika_sizer import cli, cmfb, design, lut
 from mika_sizer.layout import MARKER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +30,14 @@ def small_point(spec, lut_dir, command, log=print):
     point.update(command=command, specification=str(spec.path), lut=str(lut_dir),
                  stage={"load_pf": 1.0, "cmfb_pf": 0.2}, currents_ua={"input": 20.0}, predictions={"tt": tt},
                  targets=[], offset={"sigma_mv": 1.0, "target_mv": 1.5, "terms": {}})
+    sized = {"cc_pf": 0.2, "cs_pf": 0.2, "pmos_ratio": 1.5, "top_share": 0.7,
+             "widths_um": {"vocm": 3.9, "out": 4.9, "vbn": 0.5, "cmc": 0.5},
+             "resistance_kohm": {"vocm": 25.0, "out": 25.0, "vbn": 20.0, "cmc": 20.0},
+             "rc_ns": {"phi1": 9.0, "phi2": 9.0}, "nodes_v": {"vocm": 0.54, "out": 0.55, "vbn": 0.4, "cmc": 0.41},
+             "errors_mv": {"tt": {"refresh_mv": 0.8, "cmc_step_mv": 0.3}}}
+    loop = {"tt": {"sense_phi1": 0.7, "sense_phi2": 0.8, "crossover_phi1_mhz": 20.0, "crossover_phi2_mhz": 21.0,
+                   "pm_deg": 85.0}}
+    point["cmfb"] = cmfb.cell(sized, loop, command)
     return point
 
 
@@ -255,7 +263,9 @@ def test_configuration_takes_every_path_from_the_design_variable():
     text = CONFIG.read_text().replace('design = "build/cds_column"', "")
     assert "build/cds_column" not in text
     for cell in config["cell"]:
-        assert cell["layout"].startswith("$design/") and cell["schematic"].startswith("$design/")
+        # A cell that is not laid out yet has an empty layout
+        assert cell["layout"] == "" or cell["layout"].startswith("$design/")
+        assert cell["schematic"].startswith("$design/")
     for bench in config["bench"]:
         assert bench["deck"].startswith("$design/")
     for fault in config["fault"]:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mika_sizer import benches, operating, specification, xschem
+from mika_sizer import benches, cmfb, operating, specification, xschem
 from mika_sizer.operating import CMC_VBN_LIMIT_MV, PAIR_CURRENT_TOLERANCE, OperatingError
 
 ROOT = Path(__file__).parent.parent
@@ -191,13 +191,14 @@ def test_garbled_design_json(tmp_path):
 def test_deck_keeps_the_body_and_swaps_the_control_block():
     corner = specification.Corner("ss", "mos_ss", 1.08, 85.0)
     pair = [("xminp_1", "sg13_lv_nmos"), ("xminp_2", "sg13_lv_nmos")]
-    text = operating.deck(corner, Path("/design/ota.spice"), BODY, pair)
+    text = operating.deck(corner, [Path("/design/ota.spice"), Path("/design/cmfb.spice")], BODY, pair)
     print(text)
     lines = text.splitlines()
     assert lines[0] == "* operating point of ota at corner ss"
-    assert lines[1].startswith(".lib ") and lines[1].endswith(" mos_ss")
-    assert lines[2:5] == [".temp 85", ".param vdd=1.08", ".include /design/ota.spice"]
-    assert lines[5:11] == BODY.splitlines()[:6]
+    assert lines[1].startswith(".lib ") and lines[1].endswith("cornerMOSlv.lib mos_ss")
+    assert lines[2].startswith(".lib ") and lines[2].endswith("cornerCAP.lib cap_typ")
+    assert lines[3:7] == [".temp 85", ".param vdd=1.08", ".include /design/ota.spice", ".include /design/cmfb.spice"]
+    assert lines[7:13] == BODY.splitlines()[:6]
     assert "ac dec 20 1 10G" not in text
     assert text.count(".control") == 1 and lines[-1] == ".end"
     assert ("let pair_current_ua = (@n.xdut.xminp_1.nsg13_lv_nmos[ide] + "
@@ -218,7 +219,7 @@ def test_pmos_pair_turns_the_sign():
 def test_bad_body(body, words):
     corner = specification.Corner("tt", "mos_tt", 1.2, 27.0)
     with pytest.raises(OperatingError, match=words) as caught:
-        operating.deck(corner, Path("/design/ota.spice"), body, [("xminp_1", "sg13_lv_nmos")])
+        operating.deck(corner, [Path("/design/ota.spice")], body, [("xminp_1", "sg13_lv_nmos")])
     print("bad body:", caught.value)
 
 
@@ -237,6 +238,11 @@ def test_pair_instances_follow_the_design():
 
 # Real runs
 
+CMFB_SIZED = {"cc_pf": 0.2, "cs_pf": 0.2, "pmos_ratio": 1.5, "top_share": 0.7,
+              "widths_um": {"vocm": 3.9, "out": 4.9, "vbn": 0.5, "cmc": 0.5},
+              "resistance_kohm": {"vocm": 25.0, "out": 25.0, "vbn": 20.0, "cmc": 20.0}, "rc_ns": {},
+              "nodes_v": {"vocm": 0.54, "out": 0.55, "vbn": 0.4, "cmc": 0.41}, "errors_mv": {}}
+
 @pytest.fixture(scope="module")
 def stand_in(tmp_path_factory):
     """Design folder of the stand-in cell, with the ac body netlisted from the project's bench."""
@@ -244,8 +250,9 @@ def stand_in(tmp_path_factory):
     spec = specification.load(CASES / "specification.yaml")
     print(f"\nbuilding the stand-in design folder in {folder}")
 
-    # Netlist the committed design point and the ac bench as the sizer does
+    # Netlist the committed design point, a CMFB of the sizer's topology and the ac bench as the sizer does
     xschem.write_cell(json.loads(POINT.read_text()), folder)
+    xschem.write_cell(cmfb.cell(CMFB_SIZED, {}, "pytest tests/test_operating.py"), folder)
     benches.netlist("ac", folder, parameters=specification.bench_parameters(spec))
 
     # Put the stand-in cell in place of the netlisted one

@@ -19,7 +19,9 @@ SPEC = ROOT / "specs" / "cds_column.yaml"
 
 @pytest.fixture(scope="module")
 def spec():
-    return specification.load(SPEC)
+    assert DESIGN.is_file(), f"{DESIGN} is missing; run make size first"
+    cell = json.loads(DESIGN.read_text())["cmfb"]
+    return sizing.with_cmfb(specification.load(SPEC), cell["cc_pf"], cell["cs_pf"])
 
 
 @pytest.fixture(scope="module")
@@ -76,7 +78,7 @@ def test_current_limit_below_the_least_current_is_refused(tmp_path, tables):
     def edit(data):
         data["limits"]["supply_current_ua"]["max"] = 80
         data["targets"]["supply_current_ua"] = 80
-    spec = _changed_spec(tmp_path, edit)
+    spec = sizing.with_cmfb(_changed_spec(tmp_path, edit), 0.0, 0.0)
     coefficients = sizing.load_coefficients(LUT / "mismatch.json", spec)
     with pytest.raises(sizing.SizingError) as error:
         sizing.size_ota(spec, tables, coefficients, log=print)

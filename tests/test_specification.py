@@ -228,17 +228,20 @@ def test_garbled_common_mode_is_refused(tmp_path, key, value):
 def test_bench_parameters_of_the_bundled_specification():
     parameters = specification.bench_parameters(specification.load(SPEC))
     print(f"bundled specification: {parameters}")
-    assert list(parameters.items()) == [("cload", "1p"), ("iref", "10u"), ("vicm", "0.65"), ("vocm", "{vdd/2}")]
+    assert list(parameters.items()) == [("cload", "1p"), ("iref", "10u"), ("vicm", "0.65"), ("vocm", "{vdd/2}"),
+                                        ("csample", "1p"), ("cfeed", "1p")]
 
 
 def test_bench_parameters_follow_the_stage(tmp_path):
     def change(data):
-        data["stage"].update(load_pf=2.0, ibias_ua=20, vicm_v=0.5, vocm=0.55)
+        data["stage"].update(load_pf=2.0, ibias_ua=20, vicm_v=0.5, vocm=0.55, sampling_pf=1.5, feedback_pf=0.75)
     parameters = specification.bench_parameters(specification.load(_write(tmp_path, _edit(change))))
-    print(f"2 pF, 20 uA, 0.5 V, 0.55 V: {parameters}")
-    assert parameters == {"cload": "2p", "iref": "20u", "vicm": "0.5", "vocm": "0.55"}
+    print(f"2 pF, 20 uA, 0.5 V, 0.55 V, 1.5 pF sampling, 0.75 pF feedback: {parameters}")
+    assert parameters == {"cload": "2p", "iref": "20u", "vicm": "0.5", "vocm": "0.55", "csample": "1.5p",
+                          "cfeed": "0.75p"}
 
     parameters = specification.bench_parameters(specification.load(_write(tmp_path, _edit(
         lambda data: data["stage"].update(load_pf=0.5, ibias_ua=12.5, vicm_v=0.725)))))
     print(f"0.5 pF, 12.5 uA, 0.725 V: {parameters}")
-    assert parameters == {"cload": "0.5p", "iref": "12.5u", "vicm": "0.725", "vocm": "{vdd/2}"}
+    assert parameters == {"cload": "0.5p", "iref": "12.5u", "vicm": "0.725", "vocm": "{vdd/2}", "csample": "1p",
+                          "cfeed": "1p"}

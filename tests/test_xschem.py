@@ -232,3 +232,45 @@ def test_wrong_kit_fails(tmp_path, monkeypatch):
     with pytest.raises(xschem.XschemError, match="no xschemrc"):
         xschem.write_cell(load_design(), tmp_path / "out")
     assert not (tmp_path / "out" / "ota.spice").exists()
+
+
+# Cells with MIM capacitors and their own port directions
+
+def small_cmfb():
+    return {"cell": "cmfb", "ports": ["outp", "cmc", "phi", "phib", "vdd", "vss"],
+            "directions": {"outp": "in", "cmc": "out"},
+            "devices": [
+                {"name": "CC", "model": "cap_cmim", "w": 11.5, "l": 11.5, "plus": "cmc", "minus": "outp"},
+                {"name": "MSN", "model": "sg13_lv_nmos", "w": 1.0, "l": 0.13, "ng": 1, "d": "outp", "g": "phi",
+                 "s": "cmc", "b": "vss"},
+                {"name": "MSP", "model": "sg13_lv_pmos", "w": 1.5, "l": 0.13, "ng": 1, "d": "outp", "g": "phib",
+                 "s": "cmc", "b": "vdd"}]}
+
+
+def test_capacitor_is_netlisted_top_plate_first(tmp_path):
+    paths = xschem.write_cell(small_cmfb(), tmp_path)
+    text = paths["netlist"].read_text()
+    print(text)
+    assert "XCC cmc outp cap_cmim w=11.5u l=11.5u m=1" in text
+    assert xschem.kit_pins()["cap_cmim"]["plus"][1] < xschem.kit_pins()["cap_cmim"]["minus"][1]
+
+
+def test_cell_directions_override_the_defaults(tmp_path):
+    paths = xschem.write_cell(small_cmfb(), tmp_path)
+    symbol = paths["symbol"].read_text()
+    assert "{name=cmc dir=out}" in symbol and "{name=outp dir=in}" in symbol
+    assert "*.PININFO outp:I cmc:O" in paths["netlist"].read_text()
+
+
+@pytest.mark.parametrize("change,words", [
+    (lambda design: design["devices"][0].pop("plus"), "has no 'plus'"),
+    (lambda design: design["devices"][0].__setitem__("minus", "a b"), "minus = 'a b'"),
+    (lambda design: design["devices"][0].__setitem__("w", -1), "w = -1"),
+    (lambda design: design.__setitem__("directions", {"nowhere": "in"}), "port directions"),
+    (lambda design: design.__setitem__("directions", {"cmc": "sideways"}), "port directions"),
+])
+def test_garbled_capacitor_or_direction_fails(change, words, tmp_path):
+    design = small_cmfb()
+    change(design)
+    with pytest.raises(ValueError, match=words):
+        xschem.write_cell(design, tmp_path)

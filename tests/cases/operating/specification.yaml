@@ -29,8 +29,6 @@ stage:
   vicm_v: 0.65
   vocm: half_supply
   swing_vpp: 1.0
-  cmfb_cc_pf: 0.1
-  cmfb_cs_pf: 0.1
 
 # Limits
 limits:
@@ -50,3 +48,5 @@ targets:
   supply_current_ua: 200
   folding_pole_ratio: 3
   feedback_factor_min: 0.45
+  cmfb_refresh_error_mv: 1.0
+  switch_rc_ns: 10

@@ -1,0 +1,14 @@
+* cmfb bench stand-in: prints a fixed common-mode phase margin
+xdut inp inn outp outn cmc vbn ibias vdd vss ota
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Iref vdd ibias 10u
+Vinp inp vss 0.65
+Vinn inn vss 0.65
+Vcmc cmc vbn 0
+.control
+op
+let pm_deg = 50
+print pm_deg
+.endc
+.end

@@ -23,7 +23,7 @@ Run the main job on the bundled specification (tables, sizing, layout and sign-o
 pip install -e ".[test]" && make all
 ```
 
-Run the tests (pytest, then tables and the design point built from source, the tests that need them, the layout, the operating-point check and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
+Run the tests (pytest, then tables and the design point built from source, the tests that need them, `verify` of the schematics, the layout, the operating-point check and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
 
 ```
 pip install -e ".[test]" && make test
@@ -36,10 +36,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | command | reads | writes |
 | --- | --- | --- |
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
-| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `benches/ac.spice` |
+| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota` and `cmfb`, and the body deck and short form of every testbench in `benches/` |
 | `mika-sizer layout build/cds_column` | design point | `layout/ota.gds` and the layout check report `layout/check.txt` |
 | `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
-| `mika-sizer verify build/cds_column` | design folder | not built yet, listed in `signoff/pending` |
+| `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
 
 Every command first prints the PDK_ROOT it uses (`PDK_ROOT is not set, falling back to /opt/pdk` where it is unset), and `size` also prints its table folder. Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
 
@@ -51,22 +51,50 @@ A design folder holds what mika-sizer writes there, and nothing else:
 
 | entry | written by |
 | --- | --- |
-| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `benches/README`, `benches/ac.spice` | `mika-sizer size` |
+| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `cmfb.sch`, `cmfb.sym`, `cmfb.spice`, `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for `ac`, `loop`, `cmfb` and `offset` | `mika-sizer size` |
 | `layout/ota.gds`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
+| `verify/` | `mika-sizer verify` |
 | `views/` | the committed views, not built yet |
 
-When you run `size` again into a design folder, it replaces the folder whole. The old `layout/`, `operating/` and `views/` are removed with it, because they belong to the old design point, and `size` says so in one line, so you must run `mika-sizer layout` again. Where the folder holds any other file, `size` names it and stops, and nothing is removed. Move the file away, or give `-o` another folder.
+When you run `size` again into a design folder, it replaces the folder whole. The old `layout/`, `operating/`, `verify/` and `views/` are removed with it, because they belong to the old design point, and `size` says so in one line, so you must run `mika-sizer layout` again. Where the folder holds any other file, `size` names it and stops, and nothing is removed. Move the file away, or give `-o` another folder.
 
-`size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The `ac` body takes the load, the reference current and both common modes from the specification as `.param` lines.
+`size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The testbench bodies take the load, the sampling and feedback capacitors, the reference current and both common modes from the specification as `.param` lines.
+
+The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
 
 `python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
 
 `lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at every corner, the folding pole from the x1 crossover, then the bias network, whose mirrors share their references' finger widths. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
 
+## Verification
+
+`mika-sizer verify` simulates the schematic netlists of a design folder with the body decks in its `benches/`. The benches `ac`, `loop` and `cmfb` run at every corner of the specification whose model section you give in `--corners`, the crossings ss_cold and ff_hot included. The mismatch bench `offset` runs `--mc` times at tt in the kit's mismatch section (`mos_tt_mismatch`), with the seeds `--seed`, `--seed` + 1 and so on. The CACE path is not written yet, so every deck runs in batch ngspice: the kit's corner section, `cap_typ`, `.temp`, `.param vdd` and `.option seed` are placed after the body's title line, with the cell netlists that the bench instantiates. Each run has one ngspice thread and a folder of its own, and `-j` sets how many run at once.
+
+verify prints every run as it finishes, then a table of each limit at each corner with its margin, and the predictions against the simulation. It writes its results into `verify/` in the design folder:
+
+| file | contents |
+| --- | --- |
+| `report.rst`, `report.json` | the verdict, the path that ran and why, every figure with its corner, limit and margin, the offset sigma with its mean, count and seeds, the predictions with their errors, and the SHA-256 of every body deck |
+| `offset_histogram.png` | the offset samples |
+| `runs/BENCH/CORNER/` | the deck, the ngspice log and `body.sha256` of one run, with a `sample_NNN/` folder for each mismatch sample |
+
+The offset row is the sample standard deviation about the mean, so a systematic offset does not count against it. verify exits with 1, and the report says that verification failed, when a run fails, a measure fails, a figure is missing or a figure is past its limit. A missing or garbled design folder, an unknown model section, a `--mc` below 1 or a missing body deck is refused with one line and exit 2, before anything runs. The report is written into a temporary folder that replaces `verify/` only when it is complete.
+
+The design point's DC gain and unity-gain frequency are held against `ac` at every corner with a target of 10 %, the gain compared as a linear gain. The unity-gain frequency is the prediction with the CMFB load (`ugf_with_cmfb_mhz`), because `ac` holds the CMFB's clocks in phi2. A miss is printed and reported. With `--pending signoff/pending`, every miss must stand in the list as `prediction:gain_db:CORNER` or `prediction:ugf_mhz:CORNER` with its reason, and verify fails on a miss that is not listed and on a listed row whose prediction is back within 10 %.
+
 ## Sign-off
 
-`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cell `ota` and the testbench `ac` (open loop, 1 pF on each output, `cmc` tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`), and the planted faults in `tests/faults/`. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
+`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota` and `cmfb`, the short forms of the testbenches, and the planted faults in `tests/faults/`. `cmfb` has no layout yet, so every row is also judged with the extracted `ota` and the `cmfb` schematic, as the item `ROW/schematic`, and the row itself stands in `signoff/pending` until the layout exists.
+
+| testbench | method | prints |
+| --- | --- | --- |
+| `ac` | open loop, 1 pF on each output, clocks static in phi2 so that Cc and Cs load the outputs as in the amplify phase | `gain_db`, `ugf_mhz`, `idd_ua` |
+| `loop` | differential probe (two injections) at the OTA outputs in the x1 network of 1 pF sampling, feedback and load capacitors | `pm_deg`, `crossover_mhz` |
+| `cmfb` | probe in `cmc` between the two cells, clocks static in phi1 and again in phi2 | `pm_phi1_deg`, `pm_phi2_deg`, the lower as `pm_deg` |
+| `offset` | operating point in unity-gain DC feedback, one run a mismatch sample | `vos_mv` |
+
+In every testbench `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
 
 Every path, fault build and check command of the configuration takes the design folder from the entry `design` of `[vars]`, which is `build/cds_column` unless the run sets it. To sign off another design folder, size and lay it out, then run `signoff` on it:
 
@@ -76,7 +104,7 @@ mika-sizer layout build/other
 mika-sizer signoff build/other
 ```
 
-`mika-sizer signoff build/other` runs `signoff run signoff/cds_column.toml -D design=build/other`, and passes any further arguments (such as `-v` or `--out`) to it. The folder must be a design folder, given relative to the project and placed under `build/`, because every fault is built in a copy of the project. Note that such a run is still named `cds_column`. It replaces the results in `build/signoff/cds_column/` unless you give `--out build/signoff/other`, and it is judged against `signoff/pending`, which describes `build/cds_column`. The fault builds that size again (`tail_halved`, `pair_not_common_centroid`) use `specs/cds_column.yaml`, whichever specification the folder was sized from.
+`mika-sizer signoff build/other` runs `signoff run signoff/cds_column.toml -D design=build/other`, and passes any further arguments (such as `-v` or `--out`) to it. The folder must be a design folder, given relative to the project and placed under `build/`, because every fault is built in a copy of the project. Note that such a run is still named `cds_column`. It replaces the results in `build/signoff/cds_column/` unless you give `--out build/signoff/other`, and it is judged against `signoff/pending`, which describes `build/cds_column`. The fault builds that size again (`tail_halved`, `pair_not_common_centroid`, `narrowed_input_device`) use `specs/cds_column.yaml`, whichever specification the folder was sized from.
 
 ### Reading the figures of a run
 
@@ -95,7 +123,7 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 
 | folder | contents |
 | --- | --- |
-| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `design`, `xschem`, `benches`, `operating` |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `design`, `xschem`, `benches`, `operating`, `verify` |
 | `mika_sizer/layout/` | KLayout scripts that draw `ota` and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
