@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the package from this tree, so that a patched copy runs its own code
 MIKA = $(PYTHON) -m mika_sizer.cli
 
-.PHONY: all lut size draw layout operating verify signoff pytest pytest-tables test clean
+.PHONY: all lut size draw layout operating verify signoff pytest pytest-tables pytest-transient test clean
 
 all: signoff
 
@@ -44,7 +44,11 @@ signoff: lut size layout
 	signoff run signoff/cds_column.toml -D design=$(DESIGN)
 
 pytest:
-	$(PYTHON) -m pytest -q -m "not tables" tests
+	$(PYTHON) -m pytest -q -m "not tables and not transient" tests
+
+# Transient noise runs, which ngspice does not seed, so they are a score and run outside CI
+pytest-transient:
+	$(PYTHON) -m pytest -q -s -m transient tests
 
 # Tests that need the tables and the design point of the bundled specification
 pytest-tables:
@@ -54,7 +58,7 @@ pytest-tables:
 test:
 	@start=$$(date +%s); \
 	status=0; \
-	$(PYTHON) -m pytest -q -m "not tables" tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not tables and not transient" tests || status=1; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -eq 0 ]; then \
 	  for step in lut size pytest-tables verify layout operating; do \

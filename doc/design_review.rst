@@ -18,19 +18,19 @@ The plan of the column stage was read against its requirements and the locked sp
      - The kit's ``delvto_mm`` is the sigma of one device, not of a pair, and a budget of the pair alone leaves out the NMOS sinks and the fixed length error of every instance. A design sized to 2.0 mV fails a 40-sample sigma about half the time.
      - serious
      - ``lut`` fits the pair coefficients from a fixed-seed Monte Carlo of matched pairs at two areas in the kit's mismatch section. The budget of ``size`` sums the pair, the PMOS sources and the NMOS sinks, each weighted by its gm over the pair's, with the current-factor terms divided by gm/ID and a length term for every instance. The design target is 1.5 mV.
-     - ``tests/test_lut.py`` (fit against a hand calculation), ``tests/test_sizing.py`` (budget against a hand sum). The 40-sample row runs in every ``signoff run`` on the extracted ``ota`` with the ``cmfb`` schematic (1.13 mV in the run of 2026-12-22, against a budget of 1.10 mV), and ``mika-sizer verify build/mc200 --corners mos_tt --mc 200 --seed 11`` on the schematics gave 1.08 mV over 200 samples (2026-12-22), below the 1.6 mV that the finding asks for.
+     - ``tests/test_lut.py`` (fit against a hand calculation), ``tests/test_sizing.py`` (budget against a hand sum). The 40-sample row runs in every ``signoff run`` on the extracted ``ota`` with the ``cmfb`` schematic (1.24 mV in the run of 2026-12-22, against a budget of 1.33 mV), and ``mika-sizer verify build/mc200 --corners mos_tt --mc 200 --seed 11`` on the schematics gave 1.20 mV over 200 samples (2026-12-22), below the 1.6 mV that the finding asks for.
    * - 2
      - planted offset fault invisible
      - The row is a sigma about the mean, so a narrowed device's systematic offset does not count, and a fault of one narrowed finger passes.
      - serious
-     - The patch ``tests/faults/narrowed_input_device.patch`` writes every ``inp`` device of the pair at a fraction of its width taken from the design point's budget, so that the predicted sigma is 2.4 mV. For the bundled design the fraction is about 0.07, because its budget is 1.10 mV rather than 1.6 mV. The design itself stays as sized.
-     - The fault ``narrowed_input_device`` of ``signoff run signoff/cds_column.toml`` is caught by ``spec:offset_sigma/schematic`` at 2.98 mV over 40 samples (run of 2026-12-22).
+     - The patch ``tests/faults/narrowed_input_device.patch`` writes every ``inp`` device of the pair at a fraction of its width taken from the design point's budget, so that the predicted sigma is 2.4 mV. For the bundled design the fraction is 0.12, because its budget is 1.33 mV rather than 1.6 mV. The design itself stays as sized.
+     - The fault ``narrowed_input_device`` of ``signoff run signoff/cds_column.toml`` is caught by ``spec:offset_sigma/schematic`` at 2.66 mV over 40 samples (run of 2026-12-22).
    * - 3
      - one deck for three paths
      - A testbench written for one path fails under another, or runs every CACE condition at a default supply.
      - serious
-     - Every testbench is an xschem schematic netlisted into a body deck with no model, corner or condition, and each path puts its own header in front.
-     - ``tests/test_benches.py`` rejects a body with ``.lib``, ``.temp``, ``.param vdd`` or ``.option seed``. ``signoff run`` in CI runs the short forms of ``ac``, ``loop``, ``cmfb`` and ``offset`` with its own header, and ``mika-sizer verify`` runs the bodies in batch ngspice with the kit's sections in front and writes the body's hash into every run folder. The CACE path is not built yet (``release:verify``).
+     - Every testbench is an xschem schematic netlisted into a body deck with no model, corner or condition, and each path puts its own header in front. ``size`` writes a CACE datasheet with one parameter per testbench and corner, because CACE runs every combination of its conditions while a corner pairs a section with a temperature and a supply. Each template carries ``CACE{corner}``, ``CACE{temperature}``, ``CACE{vdd}`` and ``CACE{seed}`` and includes the body by path.
+     - ``tests/test_benches.py`` rejects a body with ``.lib``, ``.temp``, ``.param vdd`` or ``.option seed``. ``tests/test_cace.py`` runs ``ac`` through CACE at 1.08 V and 1.32 V (185.7 and 187.4 uA), compares CACE's figures with the batch path's run for run, and falls back to batch where CACE fails for a condition. ``make verify`` of 2026-12-22 made every figure through CACE with the body's hash equal in every run folder. ``signoff run`` runs the short forms, whose hash differs from the body's by their title and AC points.
    * - 4
      - no bias into the column stage
      - Without an ``ibias`` port the OTA's reference inside ``cds_column`` floats and every bias collapses, and LVS cannot see it.
@@ -41,26 +41,26 @@ The plan of the column stage was read against its requirements and the locked sp
      - settling step and noise not measurable on the pixel-fed testbench
      - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
      - serious
-     - Settling is measured by ``settle`` from an ideal stepped column source, and noise by ``noise`` from ``.noise`` plus the kT/C of every sampling.
-     - No test yet (``bench:settle``, ``bench:noise``).
+     - Settling is measured by ``settle`` from an ideal stepped column source, and noise by ``noise`` from ``.noise`` of both samplings through the switches and of the amplify network.
+     - ``tests/test_noise.py`` holds ``cds_uv`` against a hand calculation at 27 C on four stand-ins and shows that switching one noise source off changes it. The ``settle`` testbench waits for the column (``bench:settle``).
    * - 6
      - ``trnoise`` and clock edges
      - A clock edge on a ``trnoise`` sample instant stops the PSP model with "Timestep too small", and long noisy transients overrun CI.
      - serious
      - Every clock edge in a deck with ``trnoise`` sits off the noise grid, and short forms run a fixed count of readouts.
-     - No test yet (``release:ktc``, ``bench:cds``).
+     - ``tests/test_noise.py`` checks that every edge of its transient deck sits at least 10 ps off the noise grid, and its transient of 2000 readouts ran in 114 s on one core. ngspice-45 seeds no ``trnoise`` source from ``.option seed``, ``rndseed`` or ``setseed``, so the two transient tests are a score, run by ``make pytest-transient`` outside CI. The column's ``cds`` testbench and the kT/C study wait (``bench:cds``, ``release:ktc``).
    * - 7
      - common modes tied by the reset
      - A unity-gain reset ties the output common mode to the input's 0.6 V or more and leaves too little swing at 1.08 V.
      - serious
-     - The summing nodes are held at ``vicm`` and the outputs at ``vocm`` through switches during reset and sampling.
-     - No test yet (``bench:swing``, ``bench:settle``).
+     - The summing nodes are held at ``vicm`` and the outputs at ``vocm`` through switches during reset and sampling. The sources and sinks are sized for 0.175 V and the cascodes at gm/ID 22, which took the swing at ss from 0.46 to 0.87 Vpp.
+     - The ``swing`` testbench reads the open-loop gain along a DC sweep of the differential output, and ``tests/test_swing.py`` holds its range against stand-ins limited on either side, just inside and just outside 6 dB. The bundled design gives 0.870 Vpp at ss and 0.850 Vpp at ff_hot, below the 1.0 Vpp stretch row (``stretch:output_swing`` lists the attempts). The ``settle`` testbench waits for the column (``bench:settle``).
    * - 8
      - noise limit below the kT/C floor
      - Four samplings on 1 pF give 129 uV at 27 C, so a 150 uV limit leaves the OTA almost nothing.
      - minor
-     - The stretch limit is 200 uV.
-     - No test yet (``bench:noise``).
+     - The stretch limit is 200 uV. The ``noise`` testbench measures ``cds_uv`` from ``.noise`` of the two samplings, each through its switches with the OTA open loop and the other side already held, and of the x1 amplify network.
+     - A transient of a linear stand-in with ``trnoise`` sources sized from its ``.noise`` densities gave 249.7 +- 4.0 uV over 2000 readouts against the testbench's 257.4 uV (``make pytest-transient``, 2026-12-22). The kT/C of the four samplings and the amplify share alone would give 157.5 uV there, because the OTA feeds part of the switches' noise back through Cf and the two sides' errors are correlated. On the bundled design ``cds_uv`` is 390 to 442 uV over the corners, past the stretch row (``stretch:cds_output_noise``).
    * - 9
      - area against the MIM
      - The four 1 pF capacitors need 3200 to 4300 um2 of MIM before the OTA is counted.
@@ -78,7 +78,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - With the clocks static in ``phi1`` the sense gain is lower than in ``phi2``, so the margin is read where it is larger.
      - serious
      - The ``cmfb`` testbench breaks ``cmc`` between the two cells with a probe, measures the clocks static in ``phi1`` and again in ``phi2``, and prints the lower margin as ``pm_deg``. The sizing predicts both phases and refuses a common-mode loop that crosses above the x1 loop or misses the margin limit.
-     - ``tests/test_probe.py`` holds the probe against a two-pole loop of known margin (60 and 45 deg) and checks that ``pm_deg`` is the lower margin with either phase lower. In ``signoff run`` of 2026-12-22 the lower margin was 82.5 deg at ``ss_cold``, always in ``phi2``. ``tests/test_cmfb_tables.py`` compares the predicted crossovers with the testbench at tt: ``phi1`` agrees within 2 %, while ``phi2`` is predicted 18 % low, so the ratio of the crossovers misses its 10 % bound. That case is kept as an expected failure (``case:cmfb_crossover_prediction``).
+     - ``tests/test_probe.py`` holds the probe against a two-pole loop of known margin (60 and 45 deg) and checks that ``pm_deg`` is the lower margin with either phase lower. In ``signoff run`` of 2026-12-22 the lower margin was 82.8 deg at ``ss_cold``. ``tests/test_cmfb_tables.py`` compares the predicted crossovers with the testbench at tt: ``phi1`` agrees within 2 %, while ``phi2`` is predicted 15 % low, so the ratio of the crossovers misses its 10 % bound. That case is kept as an expected failure (``case:cmfb_crossover_prediction``).
    * - 12
      - switches at the slow-cold crossing
      - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
@@ -253,3 +253,37 @@ The commands were tried as a new user would, in a fresh clone with an empty HOME
      - serious
      - ``lut`` writes its whole folder and renames it into place when complete, carrying over the tables and fits that a subset run does not rebuild. One table reader serves ``lut`` and ``size``, every error is one line on stderr, Ctrl-C ends with one line and exit 130, and the worker count follows the CPUs that the process may use.
      - ``tests/test_lut.py``, ``tests/test_sizing.py``, ``tests/test_ngspice.py``. The atomic-write test fails against the in-place writer of ``tests/cases/lut/in_place_writer.patch`` applied to a copy.
+
+Findings on the common-mode feedback
+------------------------------------
+
+Sizing the switched-capacitor CMFB and running ``mika-sizer verify`` on the schematics gave three more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 28
+     - switches sized from one table width
+     - The tables are swept at W = 10 um. Scaled down to 0.3 um they put a transmission gate at 0.4 V and ss_cold at 20 kOhm, where ngspice gives 38 kOhm, and a 4.9 um gate at 0.55 V at 25 kOhm, where ngspice gives 16 kOhm.
+     - serious
+     - ``size`` simulates transmission gates over a set of widths at ss, -40 C and 1.08 V at the switches' own node voltages and sizes every CMFB switch from that run.
+     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design and holds it within 5 % of the design point.
+   * - 29
+     - refresh error of the CMFB out of reach with equal shares
+     - With the RC of each phase split evenly between the two switches in series with Cs, the NMOS of the switch on vbn (a low node where its PMOS is off) left so much charge on Cs at ff that the least capacitor within 1 mV was 0.47 pF, and the core sized with that load missed its unity-gain target (66.3 MHz against 72 MHz at ff_hot).
+     - serious
+     - The switch on the top plate takes the larger share of the RC, chosen with the PMOS to NMOS ratio for the least capacitance. The bundled design has Cc = Cs = 0.29 pF and a worst refresh error of 0.97 mV at ff_hot.
+     - ``tests/test_cmfb.py`` (least capacitance, one step less missing the bound at every ratio and share, the shares holding the RC of each phase).
+   * - 30
+     - unity-gain frequency predicted low in phi2
+     - ``mika-sizer verify`` found the predicted unity-gain frequency 12.7 % low at ss and 17.3 % low at ss_cold against ``ac``, which holds the clocks in phi2. The prediction loaded each output with all of Cs, while Cs sits behind the two switches in series with it, 34 kOhm in all at ss_cold.
+     - minor
+     - The design point predicts ``ac`` with Cs behind the switches' resistance, simulated at every corner. The sizing still holds its target with all of Cs on the outputs, which is the safer figure.
+     - The errors against the ``ac`` figures of the schematics came to -2.1 % to +0.3 % at the five corners (``make size`` and ``make verify`` of 2026-12-22), and ``mika-sizer verify --pending signoff/pending`` fails on any prediction outside 10 % that is not listed. The common-mode loop's crossover in phi2 is still predicted 15 % low at tt, where the switches are only 4.3 kOhm (``case:cmfb_crossover_prediction``).

@@ -44,9 +44,37 @@ BENCHES = {
         "parameters": ("iref", "vicm", "vocm"),
         "short_points": None,
     },
+    "cmrr": {
+        "title": "* cmrr bench of ota and cmfb: common-mode rejection at 1 kHz of one mismatch sample",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("cmrr_db", "gain_1k_db"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": None,
+    },
+    "psrr": {
+        "title": "* psrr bench of ota and cmfb: supply rejection at 1 kHz of one mismatch sample",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("psrr_db", "gain_1k_db"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": None,
+    },
+    "swing": {
+        "title": "* swing bench of ota and cmfb: differential output range within 6 dB of the mid-scale gain",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("swing_vpp", "swing_low_v", "swing_high_v", "gain_mid_db"),
+        "parameters": ("iref", "vicm", "vocm"),
+        "short_points": None,
+    },
+    "noise": {
+        "title": "* noise bench of ota and cmfb: input-referred noise and rms output noise of one CDS readout at x1",
+        "instances": {"xdut": OTA, "xcmfb": ("cmfb", f"outp outn vocm vbn cmc {CMFB_CLOCKS}")},
+        "figures": ("vn_uv", "cds_uv", "ktc_uv", "sampling_uv", "amplify_uv"),
+        "parameters": ("cload", "iref", "vicm", "vocm", "csample", "cfeed"),
+        "short_points": 20,
+    },
 }
 STAGE_PARAMETERS = tuple(dict.fromkeys(name for bench in BENCHES.values() for name in bench["parameters"]))
-AC_POINTS = re.compile(r"(?im)^(\s*ac\s+dec\s+)(\d+)(?=\s)")
+AC_POINTS = re.compile(r"(?im)^(\s*(?:ac|noise\s+\S+\s+\S+)\s+dec\s+)(\d+)(?=\s)")
 CONDITIONS = (
     (r"^\s*\.lib\b", "a .lib line"),
     (r"^\s*\.include\b", "an .include line"),

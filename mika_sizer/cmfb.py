@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mika_sizer import kit, ngspice
+from mika_sizer import kit, ngspice, sizing
 from mika_sizer.sizing import SizingError
 
 PORTS = ["outp", "outn", "vocm", "vbn", "cmc", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]
@@ -242,12 +242,13 @@ def size(spec, tables, volts, least_pf=0.0, folder=None):
     }
 
 
-def loop(spec, analysis, sized):
+def loop(spec, analysis, sized, switch_ohm=None):
     """Crossover and phase margin of the common-mode loop in each phase, at every corner.
 
     The sinks' gates load cmc, so the sense gain is 2 Cc (and 2 Cs in phi2) over that plus the gates. Each side's
     sink drives its output, loaded by the stage's load, the output's own capacitance and the CMFB capacitors.
-    The sink node's pole is the second pole.
+    The sink node's pole is the second pole. In phi2 each Cs sits behind the two switches in series with it,
+    SWITCH_OHM at each corner, where that is given.
     """
     cc, cs = sized["cc_pf"] * 1e-12, sized["cs_pf"] * 1e-12
     load = spec.stage["load_pf"] * 1e-12
@@ -255,16 +256,41 @@ def loop(spec, analysis, sized):
     for name, result in analysis.items():
         gates = result["cmc_gate_ff"] * 1e-15
         sink_gm = result["gm_us"]["nsink"] * 1e-6
-        figures = {"cmc_cap_ff": gates * 1e15}
-        for phase, sense_cap in (("phi1", 2 * cc), ("phi2", 2 * (cc + cs))):
-            sense = sense_cap / (sense_cap + gates)
-            output = load + result["output_cap_ff"] * 1e-15 + cc + (cs if phase == "phi2" else 0.0)
-            crossover = sense * sink_gm / (2 * math.pi * output)
-            figures[f"sense_{phase}"] = sense
+        sink_pole = result["sink_pole_mhz"] * 1e6
+        resistance = (switch_ohm or {}).get(name, 0.0)
+        figures = {"cmc_cap_ff": gates * 1e15, "phi2_switch_kohm": resistance / 1e3}
+        for phase in ("phi1", "phi2"):
+            def gain(frequency):
+                omega = 2 * math.pi * frequency
+                shared = 1j * omega * cc
+                if phase == "phi2":
+                    shared += 1j * omega * cs / (1 + 1j * omega * resistance * cs)
+                sense = 2 * shared / (2 * shared + 1j * omega * gates)
+                output = 1j * omega * (load + result["output_cap_ff"] * 1e-15) + shared
+                return sense * sink_gm / output / (1 + 1j * frequency / sink_pole)
+
+            crossover = sizing._unity_frequency(magnitude=lambda frequency: abs(gain(frequency)))
+            sense_cap = 2 * (cc + (cs if phase == "phi2" else 0.0))
+            figures[f"sense_{phase}"] = sense_cap / (sense_cap + gates)
             figures[f"crossover_{phase}_mhz"] = crossover / 1e6
-            figures[f"pm_{phase}_deg"] = 90.0 - math.degrees(math.atan(crossover / (result["sink_pole_mhz"] * 1e6)))
+            figures[f"pm_{phase}_deg"] = 180.0 + math.degrees(np.angle(gain(crossover)))
         figures["pm_deg"] = min(figures["pm_phi1_deg"], figures["pm_phi2_deg"])
         found[name] = figures
+    return found
+
+
+def phi2_resistance(spec, sized, volts, folder):
+    """Resistance of the out and cmc switches in series with Cs in phi2, simulated at every corner."""
+    found = {}
+    for corner in spec.corners:
+        nodes = node_voltages(spec, corner, volts[corner.name])
+        try:
+            gates = SimulatedGates(corner, [nodes["out"], nodes["cmc"]], [sized["pmos_ratio"]],
+                                   Path(folder) / corner.name)
+        except ngspice.RunError as error:
+            raise SizingError(f"the phi2 switches could not be simulated at {corner.name}: {error}") from None
+        found[corner.name] = sum(1.0 / gates.conductance(nodes[role], sized["widths_um"][role], sized["pmos_ratio"])
+                                 for role in ("out", "cmc"))
     return found
 
 

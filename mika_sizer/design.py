@@ -8,19 +8,22 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mika_sizer import benches, cmfb, sizing, specification, xschem
+from mika_sizer import benches, cace, cmfb, sizing, specification, xschem
 from mika_sizer.layout import MARKER, folder_kind
 
-BENCHES = ("ac", "loop", "cmfb", "offset")
+BENCHES = ("ac", "loop", "cmfb", "offset", "cmrr", "psrr", "swing", "noise")
 CMFB_PASSES = 3
 
 # What a design folder may hold: the files of size, and the folders that later commands write into it
 SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice", "cmfb.sch", "cmfb.sym",
               "cmfb.spice")
 SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}{form}.spice" for bench in BENCHES for form in ("", ".short"))
-LAYOUT_FILES = ("ota.gds", "check.txt", "check.txt.partial")
+LAYOUT_FILES = ("ota.gds", "cmfb.gds", "check.txt", "check.txt.partial")
 OPERATING_FILES = (".spiceinit", "op.spice", "run.log", "run.out")
 LATER_FOLDERS = ("layout", "operating", "verify", "views")
+
+# Folders of size that a CACE run by hand can add to, accepted whole
+SIZE_FOLDERS = ("cace",)
 
 
 class OutputError(Exception):
@@ -48,9 +51,11 @@ def report(point):
     stage = point["stage"]
     lines += ["Predictions", "-----------", "",
               f"Every figure is predicted from the devices as written above, each solved from ibias at its corner. "
-              f"The unity-gain frequency is predicted for the ``ac`` testbench ({stage['load_pf']:g} pF on each "
-              f"output, the specification's load) and with the CMFB's {stage['cmfb_pf']:g} pF added. The phase margin "
-              f"and the feedback factor are those of the x1 loop. The sized pair current is "
+              f"The unity-gain frequency is predicted with the specification's load alone ({stage['load_pf']:g} pF on "
+              f"each output) and as the ``ac`` testbench sees it, with the CMFB's clocks in phi2, Cc on each output "
+              f"and Cs behind the two switches in series with it. The sizing held the second figure with all of Cs "
+              f"on the outputs, which the switches' resistance only raises. The phase margin and the feedback "
+              f"factor are those of the x1 loop. The sized pair current is "
               f"{point['currents_ua']['input']:.2f} uA a side.", ""]
     rows = []
     for name, result in point["predictions"].items():
@@ -58,7 +63,7 @@ def report(point):
                      f"{result['ugf_with_cmfb_mhz']:.1f}", f"{result['crossover_mhz']:.1f}",
                      f"{result['pm_deg']:.1f}", f"{result['feedback_factor']:.3f}", f"{result['fold_pole_mhz']:.0f}",
                      f"{result['idd_ua']:.0f}", f"{result['pair_current_ua']:.2f}", f"{result['cmc_vbn_mv']:.1f}"])
-    lines += [_table(rows, ["corner", "gain (dB)", "UGF (MHz)", "UGF with CMFB (MHz)", "x1 crossover (MHz)",
+    lines += [_table(rows, ["corner", "gain (dB)", "UGF (MHz)", "UGF in ac (MHz)", "x1 crossover (MHz)",
                             "PM (deg)", "feedback factor", "folding pole (MHz)", "IDD (uA)", "pair current (uA)",
                             "cmc - vbn (mV)"]), ""]
     lines += ["Targets", "-------", "", "Each target is held at the worst corner of the predictions.", ""]
@@ -132,7 +137,17 @@ def build(spec, lut_dir, command, log=print):
         capacitors = sized["cc_pf"]
     else:
         raise sizing.SizingError(f"the CMFB capacitors did not settle in {CMFB_PASSES} passes of the core sizing")
-    loop = cmfb.loop(loaded, best["analysis"], sized)
+
+    # Predict phi2 with Cs behind the two switches in series with it. The search held the unity-gain frequency
+    # with all of Cs on each output, which the switches' resistance only raises.
+    with tempfile.TemporaryDirectory(prefix="mika-sizer-switches-") as folder:
+        switch_ohm = cmfb.phi2_resistance(loaded, sized, volts, folder)
+    for name, result in best["analysis"].items():
+        result["ugf_with_all_cmfb_mhz"] = result["ugf_with_cmfb_mhz"]
+        result["ugf_with_cmfb_mhz"] = sizing.amplify_ugf_mhz(result, loaded.stage["load_pf"], sized["cc_pf"],
+                                                             sized["cs_pf"], switch_ohm[name])
+    best["targets"] = sizing.target_rows(loaded, best["analysis"], best["offset_mv"], best["input_current"])
+    loop = cmfb.loop(loaded, best["analysis"], sized, switch_ohm)
     cmfb.check_loop(loaded, best["analysis"], loop)
     stage = loaded.stage
     return {
@@ -181,7 +196,7 @@ def _foreign(folder):
                 for inner in sorted(corner.iterdir()):
                     if inner.name not in OPERATING_FILES or inner.is_symlink() or not inner.is_file():
                         return inner
-        elif entry.name not in LATER_FOLDERS or not entry.is_dir():
+        elif entry.name not in LATER_FOLDERS + SIZE_FOLDERS or not entry.is_dir():
             return entry
     return None
 
@@ -243,6 +258,8 @@ def run(spec_path, out_dir, lut_dir, log=print):
             benches.netlist(bench, work, command=command, parameters=specification.bench_parameters(spec))
         (work / "benches" / "README").write_text(
             f"Body decks netlisted by xschem from benches/*.sch by {command}\n")
+        log("size: CACE datasheet and templates")
+        cace.write_datasheet(work, spec, command, log=log)
 
         # Check the old folder again, since the sizing took a while, then swap the finished folder in
         check_output(out_dir)

@@ -11,13 +11,14 @@ import numpy as np
 from mika_sizer import lut
 
 HEADROOM_MARGIN_V = 0.05
-VDS_SOURCE_V = 0.25
-VDS_SINK_V = 0.25
+# Saturation budgets of the PMOS sources and NMOS sinks at the lowest supply; they set the output swing
+VDS_SOURCE_V = 0.175
+VDS_SINK_V = 0.175
 TAIL_LENGTH_UM = 2.0
 PAIR_LENGTHS_UM = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
 PAIR_GMID = (10.0, 12.0, 14.0, 16.0, 18.0, 20.0)
 BRANCH_RATIOS = (0.4, 0.5, 0.6, 0.75, 1.0)
-CASCODE_GMID = 14.0
+CASCODE_GMID = 22.0
 LOAD_LENGTHS_UM = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0)
 DIODE_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 5.0)
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbn", "ibias", "vdd", "vss"]
@@ -429,19 +430,36 @@ def _magnitude(frequency, transconductance, fold_admittance, fold_cap, cascode, 
     return current / abs(complex(1.0 / resistance, omega * cap))
 
 
-def _unity_frequency(*args):
+def _unity_frequency(*args, magnitude=None):
+    magnitude = magnitude or _magnitude
     low, high = 1.0, 1e12
-    if _magnitude(low, *args) <= 1.0:
+    if magnitude(low, *args) <= 1.0:
         return 0.0
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if _magnitude(middle, *args) > 1.0:
+        if magnitude(middle, *args) > 1.0:
             low = middle
         else:
             high = middle
         if high / low < 1 + 1e-9:
             break
     return math.sqrt(low * high)
+
+
+def _branch_magnitude(frequency, transconductance, fold_admittance, fold_cap, cascode, resistance, cap, branch_cap,
+                      branch_resistance):
+    """Gain magnitude with a capacitor behind a resistance beside the plain load capacitance."""
+    omega = 2 * math.pi * frequency
+    current = transconductance * cascode / abs(complex(cascode + fold_admittance, omega * fold_cap))
+    branch = 1j * omega * branch_cap / (1 + 1j * omega * branch_resistance * branch_cap)
+    return current / abs(1.0 / resistance + 1j * omega * cap + branch)
+
+
+def amplify_ugf_mhz(result, load_pf, cc_pf, cs_pf, switch_ohm):
+    """Unity-gain frequency of the ac testbench in phi2, where Cs hangs on each output behind the two switches."""
+    cap = (load_pf + cc_pf) * 1e-12 + result["output_cap_ff"] * 1e-15
+    return _unity_frequency(*result["ugf_shape"], cap, cs_pf * 1e-12, switch_ohm,
+                            magnitude=_branch_magnitude) / 1e6
 
 
 def fold_share(pair, source, cascode):
@@ -492,6 +510,7 @@ def _figures(spec, devices, points, volts, supply):
         "gain_db": 20 * math.log10(gain),
         "ugf_mhz": ugf_bench / 1e6,
         "ugf_with_cmfb_mhz": ugf_loaded / 1e6,
+        "ugf_shape": list(shape),
         "crossover_mhz": crossover / 1e6,
         "pm_deg": margin,
         "fold_pole_mhz": fold_pole / 1e6,

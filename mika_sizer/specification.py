@@ -32,6 +32,7 @@ class Specification:
     stage: dict
     limits: dict
     targets: dict
+    stretch: dict = field(default_factory=dict)
     raw: dict = field(repr=False, default_factory=dict)
 
     def corner(self, name):
@@ -64,6 +65,14 @@ LIMIT_KEYS = {
     "cmfb_phase_margin_deg": ("min", 0.0, 90.0),
     "offset_sigma_mv": ("max", None, 100.0),
     "supply_current_ua": ("max", None, 100000.0),
+}
+
+# Stretch limits, judged and reported without failing a run
+STRETCH_KEYS = {
+    "cmrr_db": ("min", 0.0, 200.0),
+    "psrr_db": ("min", 0.0, 200.0),
+    "cds_output_noise_uv": ("max", None, 100000.0),
+    "output_swing_vpp": ("min", None, 10.0),
 }
 TARGET_KEYS = {
     "dc_gain_db": (0.0, 120.0),
@@ -119,6 +128,21 @@ def _unknown(data, known, where):
         raise SpecError(f"{where}: unknown key '{extra[0]}'")
 
 
+def _limits(data, name, keys, where):
+    """A mapping of limits, each {side: number} inside its range."""
+    limits = _mapping(data, name, where)
+    _unknown(limits, keys, f"{where}: {name}")
+    for key, (side, low, high) in keys.items():
+        entry = limits.get(key)
+        if not isinstance(entry, dict) or set(entry) != {side}:
+            raise SpecError(f"{where}: {name}.{key} must be {{{side}: number}}")
+        if low is None:
+            _positive(entry[side], f"{name}.{key}.{side}", high)
+        else:
+            _number(entry[side], f"{name}.{key}.{side}", low, high)
+    return limits
+
+
 def load(path):
     """Read and check a specification; raise SpecError with one line."""
     path = Path(path)
@@ -138,7 +162,7 @@ def load(path):
 def parse(data, path=Path("<specification>")):
     where = str(path)
     _unknown(data, {"block", "cell", "kit", "devices", "supply", "temperature",
-                    "corners", "stage", "limits", "targets"}, where)
+                    "corners", "stage", "limits", "stretch", "targets"}, where)
     for key in ("block", "cell", "kit"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise SpecError(f"{where}: '{key}' is missing or not a name")
@@ -201,17 +225,9 @@ def parse(data, path=Path("<specification>")):
     if stage.get("vocm") != "half_supply":
         _common_mode(stage.get("vocm"), "stage.vocm", supply)
 
-    # limits and targets
-    limits = _mapping(data, "limits", where)
-    _unknown(limits, LIMIT_KEYS, f"{where}: limits")
-    for key, (side, low, high) in LIMIT_KEYS.items():
-        entry = limits.get(key)
-        if not isinstance(entry, dict) or set(entry) != {side}:
-            raise SpecError(f"{where}: limits.{key} must be {{{side}: number}}")
-        if low is None:
-            _positive(entry[side], f"limits.{key}.{side}", high)
-        else:
-            _number(entry[side], f"limits.{key}.{side}", low, high)
+    # limits, stretch limits and targets
+    limits = _limits(data, "limits", LIMIT_KEYS, where)
+    stretch = _limits(data, "stretch", STRETCH_KEYS, where)
     targets = _mapping(data, "targets", where)
     _unknown(targets, TARGET_KEYS, f"{where}: targets")
     for key, (low, high) in TARGET_KEYS.items():
@@ -228,7 +244,7 @@ def parse(data, path=Path("<specification>")):
     return Specification(path=Path(path), block=data["block"], cell=data["cell"], kit=data["kit"],
                          nmos=devices["nmos"], pmos=devices["pmos"], supply=supply,
                          temperature=temperature, corners=parsed, stage=stage, limits=limits,
-                         targets=targets, raw=data)
+                         targets=targets, stretch=stretch, raw=data)
 
 
 def bench_parameters(spec):

@@ -18,6 +18,8 @@ CASES = ROOT / "tests" / "cases"
 IDEAL_OTA = CASES / "xschem" / "ideal_ota.spice"
 IDEAL_CMFB = CASES / "xschem" / "ideal_cmfb.spice"
 TWO_POLE_OTA = CASES / "xschem" / "two_pole_ota.spice"
+REJECTION_OTA = CASES / "xschem" / "rejection_ota.spice"
+TANH_OTA = CASES / "xschem" / "tanh_ota.spice"
 SPEC = ROOT / "specs" / "cds_column.yaml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 SPICEINIT = Path(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -38,12 +40,20 @@ BENCH_PARAMETERS = {
     "loop": PARAMETERS + [".param csample=1p", ".param cfeed=1p"],
     "cmfb": PARAMETERS,
     "offset": PARAMETERS[1:],
+    "cmrr": PARAMETERS,
+    "psrr": PARAMETERS,
+    "swing": PARAMETERS[1:],
+    "noise": PARAMETERS + [".param csample=1p", ".param cfeed=1p"],
 }
 INSTANCES = {
     "ac": [XDUT, XCMFB],
     "loop": [XDUT, "xcmfb loadp loadn vocm vbn cmc phi1 phi1b phi2 phi2b vdd vss cmfb"],
     "cmfb": [XDUT, "xcmfb outp outn vocm vbn cmc_cmfb phi1 phi1b phi2 phi2b vdd vss cmfb"],
     "offset": [XDUT, XCMFB],
+    "cmrr": [XDUT, XCMFB],
+    "psrr": [XDUT, XCMFB],
+    "swing": [XDUT, XCMFB],
+    "noise": [XDUT, XCMFB],
 }
 IN_PHI1 = ["Vphi1 phi1 vss {vdd}", "Vphi1b phi1b vss 0", "Vphi2 phi2 vss 0", "Vphi2b phi2b vss {vdd}"]
 IN_PHI2 = ["Vphi1 phi1 vss 0", "Vphi1b phi1b vss {vdd}", "Vphi2 phi2 vss {vdd}", "Vphi2b phi2b vss 0"]
@@ -53,6 +63,11 @@ CLOCKS = {
     "cmfb": ["Vphi1 phi1 vss {phase == 1 ? vdd : 0}", "Vphi1b phi1b vss {phase == 1 ? 0 : vdd}",
              "Vphi2 phi2 vss {phase == 2 ? vdd : 0}", "Vphi2b phi2b vss {phase == 2 ? 0 : vdd}"],
     "offset": IN_PHI1,
+    "cmrr": IN_PHI2,
+    "psrr": IN_PHI2,
+    "swing": IN_PHI1,
+    "noise": ["Vphi1 phi1 vss {phase < 3 ? vdd : 0}", "Vphi1b phi1b vss {phase < 3 ? 0 : vdd}",
+              "Vphi2 phi2 vss {phase == 3 ? vdd : 0}", "Vphi2b phi2b vss {phase == 3 ? 0 : vdd}"],
 }
 
 pytestmark = pytest.mark.skipif(not PDK_ROOT, reason="needs PDK_ROOT for the kit's xschem files")
@@ -331,7 +346,7 @@ def test_every_bench_prints_its_figures(decks, bench):
     text = decks[bench][0]
     print(f"{bench}: {', '.join(benches.BENCHES[bench]['figures'])}")
     for figure in benches.BENCHES[bench]["figures"]:
-        assert re.search(rf"(?m)^(print {figure}|meas (ac|op) {figure} )", text), figure
+        assert re.search(rf"(?m)^(print {figure}|meas (ac|op|dc) {figure} )", text), figure
 
 
 @pytest.mark.parametrize("bench, wanted", [
@@ -340,6 +355,11 @@ def test_every_bench_prints_its_figures(decks, bench):
               ".param cfeed=0.75p"]),
     ("cmfb", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
     ("offset", [".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("cmrr", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("psrr", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("swing", [".param iref=20u", ".param vicm=0.5", ".param vocm=0.55"]),
+    ("noise", [".param cload=2p", ".param iref=20u", ".param vicm=0.5", ".param vocm=0.55", ".param csample=1.5p",
+               ".param cfeed=0.75p"]),
 ])
 def test_every_bench_follows_the_specification(other_design, bench, wanted):
     for name in (f"{bench}.spice", f"{bench}.short.spice"):
@@ -347,7 +367,8 @@ def test_every_bench_follows_the_specification(other_design, bench, wanted):
         found = [line.strip() for line in re.findall(r"(?im)^\s*\.param\b.*$", text)]
         print(f"other stage, {name}: {found}")
         assert found[:len(wanted)] == wanted
-        assert found[len(wanted):] == ([".param phase=1"] if bench == "cmfb" else [])
+        own = {"cmfb": [".param phase=1"], "noise": [".param phase=1 switch_rc=10n transfer=0"]}
+        assert found[len(wanted):] == own.get(bench, [])
         benches.check_body(text, bench)
 
 
@@ -369,6 +390,40 @@ def test_cmfb_probe_breaks_cmc_between_the_cells(decks):
         assert any(text.startswith(line) for text in lines), line
 
 
+def test_cmrr_drives_the_common_mode_through_its_own_source(decks):
+    lines = deck_lines(decks["cmrr"][0])
+    print(f"cmrr: {len(lines)} lines")
+    for line in ("Vacp acp cmac dc 0 ac 0.5", "Vacn acn cmac dc 0 ac 0.5 180", "Vcmac cmac vss dc 0 ac 0",
+                 "Cinp acp inp 1 ", "Cinn acn inn 1 ", "Lfbp fbp inp 1T", "Lfbn fbn inn 1T", "Lcm cmset cmc 1T",
+                 "Cloadp outp vss {cload}", "Cloadn outn vss {cload}", "ac lin 1 1k 1k", "alter @vacp[acmag] = 0",
+                 "alter @vacn[acmag] = 0", "alter @vcmac[acmag] = 1"):
+        assert any(text.startswith(line) for text in lines), line
+    assert lines.count("ac lin 1 1k 1k") == 2
+    assert lines.index("alter @vcmac[acmag] = 1") < lines.index("ac lin 1 1k 1k", lines.index("print gain_1k_db"))
+
+
+def test_psrr_drives_vdd_through_the_supply(decks):
+    lines = deck_lines(decks["psrr"][0])
+    print(f"psrr: {len(lines)} lines")
+    for line in ("Vsupply vdd 0 {vdd}", "Vacp acp vss dc 0 ac 0.5", "Vacn acn vss dc 0 ac 0.5 180", "Cinp acp inp 1 ",
+                 "Cinn acn inn 1 ", "Lcm cmset cmc 1T", "Cloadp outp vss {cload}", "ac lin 1 1k 1k",
+                 "alter @vacp[acmag] = 0", "alter @vacn[acmag] = 0", "alter @vsupply[acmag] = 1"):
+        assert any(text.startswith(line) for text in lines), line
+    assert lines.count("ac lin 1 1k 1k") == 2
+    assert lines.index("alter @vsupply[acmag] = 1") < lines.index("ac lin 1 1k 1k", lines.index("print gain_1k_db"))
+
+
+def test_swing_servo_sets_the_output(decks):
+    text = decks["swing"][0]
+    print("swing: servo and sweep")
+    assert "Vtarget target vss dc 0" in text
+    assert "Bfbp inp vss V = {vicm} + (v(target) - v(outp) + v(outn))/2" in text
+    assert "Bfbn inn vss V = {vicm} - (v(target) - v(outp) + v(outn))/2" in text
+    assert "Lcm cmset cmc 1T" in text
+    assert re.findall(r"(?m)^dc .*$", text) == ["dc vtarget -1.5 1.5 5m"]
+    assert "let gain = deriv(vod)/deriv(vid)" in text
+
+
 @pytest.mark.parametrize("bench", list(benches.BENCHES))
 def test_short_form(decks, bench):
     body, short = decks[bench]
@@ -382,11 +437,12 @@ def test_short_form(decks, bench):
         assert changed == []
         return
     assert changed
+    sweep = r"noise v\(\S+\) vnoise dec" if bench == "noise" else "ac dec"
     for old, new in changed:
-        assert re.fullmatch(r"ac dec \d+ \S+ \S+", old)
-        assert new == re.sub(r"^ac dec \d+", f"ac dec {points}", old)
-        assert int(old.split()[2]) > points
-    assert len(changed) == len(re.findall(r"(?m)^ac dec ", body))
+        assert re.fullmatch(rf"{sweep} \d+ \S+ \S+", old)
+        assert new == re.sub(rf"^({sweep}) \d+", rf"\g<1> {points}", old)
+        assert int(old.split()[-3]) > points
+    assert len(changed) == len(re.findall(rf"(?m)^{sweep} ", body))
     benches.check_body(short, bench)
 
 
@@ -432,6 +488,14 @@ def test_short_form_of_offset_changes_only_the_title():
     ("offset", lambda text: text.replace("**.subckt offset", ".option seed=12"), "an .option seed"),
     ("offset", lambda text: text.replace("**.subckt offset", ".lib cornerMOSlv.lib mos_tt_mismatch"), "a .lib line"),
     ("loop", lambda text: text.rsplit(".end", 1)[0], "cut off"),
+    ("cmrr", lambda text: text.replace("print cmrr_db\n", ""), "never prints cmrr_db"),
+    ("psrr", lambda text: text.replace("print psrr_db\n", "print psrr\n"), "never prints psrr_db"),
+    ("swing", lambda text: text.replace("meas dc swing_low_v", "meas dc swing_low"), "never prints swing_low_v"),
+    ("swing", lambda text: text.replace(".param iref=10u\n", ".param cload=1p\n.param iref=10u\n"),
+     "sets cload, which bench swing does not use"),
+    ("psrr", lambda text: text.replace("Vsupply vdd 0 {vdd}", "Vsupply vdd 0 1.2"), "from {vdd}"),
+    ("cmrr", lambda text: text.replace("**.subckt cmrr", ".option seed=12"), "an .option seed"),
+    ("swing", lambda text: text.replace(XCMFB, XCMFB + " m=2"), "carries m="),
 ])
 def test_check_body_rejects_in_every_bench(decks, bench, edit, words):
     print(f"{bench}: expecting '{words}'")
@@ -596,6 +660,8 @@ def test_design_point_runs_in_the_kit(tmp_path, design_dir, body):
 # Every bench on the stand-ins
 
 def stand_in(bench):
+    if bench == "swing":
+        return TANH_OTA
     return TWO_POLE_OTA if bench in ("loop", "cmfb") else IDEAL_OTA
 
 
@@ -634,7 +700,7 @@ def test_missing_cell_voids_every_bench(tmp_path, decks, bench, missing):
 
 @needs_ngspice
 @pytest.mark.skipif(not KIT_MODELS.is_file(), reason="needs the kit's MOS models")
-@pytest.mark.parametrize("bench", ["loop", "cmfb", "offset"])
+@pytest.mark.parametrize("bench", ["loop", "cmfb", "offset", "cmrr", "psrr", "swing"])
 def test_every_bench_runs_in_the_kit(tmp_path, design_dir, decks, bench):
     header = [f".lib {KIT_MODELS} mos_tt", ".temp 27", ".param vdd=1.2", f".include {design_dir / 'ota.spice'}",
               f".include {IDEAL_CMFB}"]
@@ -643,3 +709,113 @@ def test_every_bench_runs_in_the_kit(tmp_path, design_dir, decks, bench):
     assert voids == []
     for name in benches.BENCHES[bench]["figures"]:
         assert math.isfinite(figures[name]), name
+
+
+# Rejection benches on a stand-in
+
+# How close cmrr_db and psrr_db must come to the closed form; a factor of 2 is 6 dB
+REJECTION_BOUND_DB = 0.05
+GAIN_1K_BOUND_DB = 0.01
+
+# A pole near 1 kHz, so a run at another frequency reads another gain
+REJECTION = {"gm": 100e-6, "ro": 100e6}
+
+
+def rejection_header(values):
+    return ideal_header(".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items()),
+                        ota=REJECTION_OTA)
+
+
+def rejection_figures(gm, ro, gcd=0.0, gdd=0.0, cload=1e-12):
+    """Hand calculation of the cmrr and psrr figures of the rejection stand-in with the ideal CMFB in phi2."""
+    pole = 1 / (2 * math.pi * ro * (cload + CMFB_LOAD))
+    gain = gm * ro / math.sqrt(1 + (1e3 / pole) ** 2)
+    return {"gain_1k_db": 20 * math.log10(gain),
+            "cmrr_db": min(200.0, 20 * math.log10(gm / abs(gcd))) if gcd else 200.0,
+            "psrr_db": min(200.0, 20 * math.log10(gm / abs(gdd))) if gdd else 200.0}
+
+
+def rejection(decibels):
+    """Transconductance of a conversion path that gives the stand-in the rejection asked for."""
+    return REJECTION["gm"] * 10 ** (-decibels / 20)
+
+
+REJECTION_CASES = {
+    "common_mode_80_supply_70": {"gcd": rejection(80), "gdd": rejection(70)},
+    "common_mode_70_supply_80": {"gcd": rejection(70), "gdd": rejection(80)},
+    "negative_sense": {"gcd": -rejection(66), "gdd": -rejection(75)},
+    "no_mismatch": {"gcd": 0.0, "gdd": 0.0},
+    "just_inside_the_cap": {"gcd": rejection(190), "gdd": rejection(190)},
+    "past_the_cap": {"gcd": rejection(210), "gdd": rejection(210)},
+    "common_mode_above_the_difference": {"gcd": 2 * REJECTION["gm"], "gdd": 2 * REJECTION["gm"]},
+}
+
+
+@needs_ngspice
+@pytest.mark.parametrize("form", [0, 1], ids=["body", "short"])
+@pytest.mark.parametrize("case", list(REJECTION_CASES))
+@pytest.mark.parametrize("bench", ["cmrr", "psrr"])
+def test_rejection_matches_the_closed_form(tmp_path, decks, bench, case, form):
+    values = {**REJECTION, **REJECTION_CASES[case]}
+    wanted = rejection_figures(**values)
+    figures, voids = run_deck(tmp_path / "run", rejection_header(values), decks[bench][form])
+    name = f"{bench}_db"
+    print(f"{bench} {case}, {('body', 'short form')[form]}: printed {figures.get(name)} dB at "
+          f"{figures.get('gain_1k_db')} dB, hand {wanted[name]:.4f} dB at {wanted['gain_1k_db']:.4f} dB")
+    assert voids == []
+    assert abs(figures[name] - wanted[name]) <= REJECTION_BOUND_DB
+    assert abs(figures["gain_1k_db"] - wanted["gain_1k_db"]) <= GAIN_1K_BOUND_DB
+
+
+def test_rejection_bounds_catch_a_factor_of_two():
+    values = {**REJECTION, **REJECTION_CASES["common_mode_80_supply_70"]}
+    wanted = rejection_figures(**values)
+    halved = rejection_figures(values["gm"] / 2, values["ro"], values["gcd"], values["gdd"])
+    at_10_hz = 20 * math.log10(values["gm"] * values["ro"] / math.sqrt(
+        1 + (10 * 2 * math.pi * values["ro"] * (1e-12 + CMFB_LOAD)) ** 2))
+    print(f"cmrr {wanted['cmrr_db']:.3f} dB, with half the gain {halved['cmrr_db']:.3f} dB; gain at 1 kHz "
+          f"{wanted['gain_1k_db']:.3f} dB, at 10 Hz {at_10_hz:.3f} dB")
+    assert abs(halved["cmrr_db"] - wanted["cmrr_db"]) > 100 * REJECTION_BOUND_DB
+    assert abs(halved["psrr_db"] - wanted["psrr_db"]) > 100 * REJECTION_BOUND_DB
+    assert abs(at_10_hz - wanted["gain_1k_db"]) > 100 * GAIN_1K_BOUND_DB
+
+
+@needs_ngspice
+@pytest.mark.parametrize("gain", [0.95, 1.05], ids=["below_one", "above_one"])
+@pytest.mark.parametrize("bench", ["cmrr", "psrr"])
+def test_differential_gain_near_one(tmp_path, decks, bench, gain):
+    # Scale gm so that the gain at 1 kHz is the one asked for
+    attenuation = 10 ** (rejection_figures(**REJECTION)["gain_1k_db"] / 20) / (REJECTION["gm"] * REJECTION["ro"])
+    gm = gain / (REJECTION["ro"] * attenuation)
+    values = {"gm": gm, "ro": REJECTION["ro"], "gcd": gm * 1e-3, "gdd": gm * 1e-3}
+    figures, voids = run_deck(tmp_path / "run", rejection_header(values), decks[bench][1])
+    print(f"{bench} with a gain of {gain} at 1 kHz: {figures}, {voids[:1]}")
+    assert figures["gain_1k_db"] == pytest.approx(20 * math.log10(gain), abs=GAIN_1K_BOUND_DB)
+    if gain < 1:
+        assert any("differential gain at 1 kHz is below 1" in line for line in voids)
+        assert f"{bench}_db" not in figures
+    else:
+        assert voids == []
+        assert figures[f"{bench}_db"] == pytest.approx(60, abs=REJECTION_BOUND_DB)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("bench, old, new", [
+    ("cmrr", "alter @vcmac[acmag] = 1\n", ""),
+    ("cmrr", "alter @vacn[acmag] = 0\n", ""),
+    ("cmrr", "Vacp acp cmac dc 0 ac 0.5", "Vacp acp vss dc 0 ac 0.5"),
+    ("psrr", "alter @vsupply[acmag] = 1\n", ""),
+    ("psrr", "alter @vacp[acmag] = 0\n", ""),
+    ("cmrr", "ac lin 1 1k 1k\nlet cm_gain", "ac lin 1 10 10\nlet cm_gain"),
+    ("psrr", "let gain_1k = {$differential_run}.gain_1k\n", ""),
+], ids=["no_common_mode", "difference_left_on", "common_mode_on_one_side", "no_supply", "difference_left_on_psrr",
+        "common_mode_at_10_hz", "gain_of_the_wrong_run"])
+def test_wrong_rejection_bench_misses_the_bound(tmp_path, decks, bench, old, new):
+    values = {**REJECTION, **REJECTION_CASES["common_mode_80_supply_70"]}
+    wanted = rejection_figures(**values)[f"{bench}_db"]
+    body = decks[bench][0]
+    assert body.count(old) == 1
+    figures, voids = run_deck(tmp_path / "run", rejection_header(values), body.replace(old, new))
+    name = f"{bench}_db"
+    print(f"{bench} with '{old.strip()}' changed: {figures.get(name)} dB against {wanted:.3f} dB, {voids[:1]}")
+    assert voids or abs(figures[name] - wanted) > REJECTION_BOUND_DB

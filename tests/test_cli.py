@@ -119,7 +119,7 @@ def test_size_writes_a_marked_folder_with_the_usual_mode(project, capsys):
     assert mode == 0o755
     assert (folder / MARKER).read_text().strip() == "size"
     assert sorted(path.name for path in folder.iterdir()) == sorted(
-        [MARKER, "benches", *design.SIZE_FILES])
+        [MARKER, "benches", *design.SIZE_FOLDERS, *design.SIZE_FILES])
     assert sorted(path.name for path in (folder / "benches").iterdir()) == sorted(design.SIZE_BENCH_FILES)
     assert [path.name for path in (project / "build").iterdir()] == ["design"]
     output = capsys.readouterr().out
@@ -151,7 +151,7 @@ def test_size_refuses_a_design_folder_holding_a_user_file(project, capsys, forei
 def test_size_rerun_replaces_its_own_folder(project, capsys):
     folder = project / "build" / "design"
     assert size(folder) == 0
-    for name in ("layout/ota.gds", "layout/check.txt", "operating/tt/op.spice", "views/ota.lef"):
+    for name in ("layout/ota.gds", "layout/cmfb.gds", "layout/check.txt", "operating/tt/op.spice", "views/ota.lef"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("old\n")
     capsys.readouterr()

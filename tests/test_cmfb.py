@@ -186,14 +186,32 @@ def test_loop_by_hand():
     sized = {"cc_pf": 0.2, "cs_pf": 0.2}
     figures = cmfb.loop(spec, {"tt": _analysis()}, sized)["tt"]
     sense1, sense2 = 0.4 / 0.5, 0.8 / 0.9
-    crossover1 = sense1 * 200e-6 / (2 * math.pi * 1.24e-12) / 1e6
-    crossover2 = sense2 * 200e-6 / (2 * math.pi * 1.44e-12) / 1e6
+
+    # The sink pole at 1 GHz lowers the crossover f0 of the one-pole loop to f with f^2 (1 + f^2 / fs^2) = f0^2
+    def crossing(f0, fs=1000.0):
+        return math.sqrt((-1 + math.sqrt(1 + 4 * f0 ** 2 / fs ** 2)) * fs ** 2 / 2)
+    crossover1 = crossing(sense1 * 200e-6 / (2 * math.pi * 1.24e-12) / 1e6)
+    crossover2 = crossing(sense2 * 200e-6 / (2 * math.pi * 1.44e-12) / 1e6)
     print("phi1", figures["crossover_phi1_mhz"], crossover1, "phi2", figures["crossover_phi2_mhz"], crossover2)
     assert figures["sense_phi1"] == pytest.approx(sense1)
-    assert figures["crossover_phi1_mhz"] == pytest.approx(crossover1)
-    assert figures["crossover_phi2_mhz"] == pytest.approx(crossover2)
+    assert figures["crossover_phi1_mhz"] == pytest.approx(crossover1, rel=1e-6)
+    assert figures["crossover_phi2_mhz"] == pytest.approx(crossover2, rel=1e-6)
     assert figures["pm_phi2_deg"] == pytest.approx(90 - math.degrees(math.atan(crossover2 / 1000.0)))
     assert figures["pm_deg"] == min(figures["pm_phi1_deg"], figures["pm_phi2_deg"])
+
+
+def test_switches_in_series_with_cs_move_phi2_toward_phi1():
+    spec = _spec()
+    sized = {"cc_pf": 0.2, "cs_pf": 0.2}
+    analysis = {"tt": _analysis()}
+    plain = cmfb.loop(spec, analysis, sized)["tt"]
+    figures = {ohm: cmfb.loop(spec, analysis, sized, {"tt": ohm})["tt"] for ohm in (1e3, 30e3, 1e9)}
+    print({ohm: round(value["crossover_phi2_mhz"], 3) for ohm, value in figures.items()}, plain["crossover_phi1_mhz"])
+    assert figures[1e3]["crossover_phi2_mhz"] == pytest.approx(plain["crossover_phi2_mhz"], rel=0.01)
+    assert figures[1e9]["crossover_phi2_mhz"] == pytest.approx(plain["crossover_phi1_mhz"], rel=0.01)
+
+    # The resistance puts a zero in series with Cs, which adds phase at the crossover
+    assert figures[30e3]["pm_phi2_deg"] > plain["pm_phi2_deg"]
 
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])

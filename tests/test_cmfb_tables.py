@@ -52,8 +52,8 @@ def test_switch_resistance_against_ngspice(role, cell, tmp_path):
     assert simulated * 1e3 * cell["cs_pf"] * 1e-12 <= spec.targets["switch_rc_ns"] * 1e-9 * share * (1 + TOLERANCE)
 
 
-# Listed miss (case:cmfb_crossover_prediction in signoff/pending): the prediction loads the outputs with all of Cs in
-# phi2, where Cs sits behind two switches
+# Listed miss (case:cmfb_crossover_prediction in signoff/pending): the phi2 crossover is predicted about 15 % low at
+# tt, where the switches in series with Cs are only a few kOhm, so their resistance does not explain it
 @pytest.mark.xfail(strict=True, reason="the phi2 crossover is predicted about 15 % low")
 def test_common_mode_loop_against_the_cmfb_testbench(cell, tmp_path):
     """The predicted crossovers and their ratio against the cmfb testbench on the schematics at tt."""

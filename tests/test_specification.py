@@ -245,3 +245,77 @@ def test_bench_parameters_follow_the_stage(tmp_path):
     print(f"0.5 pF, 12.5 uA, 0.725 V: {parameters}")
     assert parameters == {"cload": "0.5p", "iref": "12.5u", "vicm": "0.725", "vocm": "{vdd/2}", "csample": "1p",
                           "cfeed": "1p"}
+
+
+# Stretch limits
+
+STRETCH_ROWS = {"cmrr_db": "cmrr", "psrr_db": "psrr", "cds_output_noise_uv": "cds_output_noise",
+                "output_swing_vpp": "output_swing"}
+
+
+def test_stretch_equals_the_locked_stretch_rows():
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    stretch = specification.load(SPEC).stretch
+    print(f"stretch: {stretch}")
+    assert set(stretch) == set(STRETCH_ROWS)
+    for key, name in STRETCH_ROWS.items():
+        row = rows[name]
+        assert row.get("stretch") is True, name
+        side = "min" if "min" in row else "max"
+        assert stretch[key] == {side: row[side]}, key
+
+    # Every stretch row of the ota is held, settling and area belong to the column
+    held = {name for name, row in rows.items() if row.get("stretch") and row.get("cell") == "ota"}
+    assert held == set(STRETCH_ROWS.values())
+
+
+CASE_SPECIFICATIONS = sorted(path for path in (ROOT / "tests" / "cases").rglob("*.yaml")
+                             if "\nlimits:" in path.read_text())
+
+
+def test_case_specifications_are_found():
+    assert len(CASE_SPECIFICATIONS) >= 3
+
+
+@pytest.mark.parametrize("path", CASE_SPECIFICATIONS, ids=lambda path: path.name)
+def test_case_specifications_carry_the_stretch_limits(path):
+    data = yaml.safe_load(path.read_text())
+    print(f"{path.relative_to(ROOT)}: {data['stretch']}")
+    assert data["stretch"] == _raw()["stretch"]
+
+
+STRETCH_EDGES = [
+    ("cmrr_db", "min", 0, -0.001),
+    ("cmrr_db", "min", 200, 200.001),
+    ("psrr_db", "min", 0, -0.001),
+    ("psrr_db", "min", 200, 200.001),
+    ("cds_output_noise_uv", "max", 0.001, 0),
+    ("cds_output_noise_uv", "max", 100000, 100000.001),
+    ("output_swing_vpp", "min", 0.001, 0),
+    ("output_swing_vpp", "min", 10, 10.001),
+]
+
+
+@pytest.mark.parametrize("key, side, inside, outside", STRETCH_EDGES)
+def test_stretch_range_edges(tmp_path, key, side, inside, outside):
+    print(f"stretch.{key}.{side}: {inside} inside, {outside} outside")
+    spec = specification.load(_write(tmp_path, _edit(lambda data: data["stretch"].__setitem__(key, {side: inside}))))
+    assert spec.stretch[key][side] == inside
+    with pytest.raises(SpecError, match=rf"^stretch\.{key}\.{side} = ") as error:
+        specification.load(_write(tmp_path, _edit(lambda data: data["stretch"].__setitem__(key, {side: outside}))))
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("stretch"), "'stretch' is missing or is not a mapping"),
+    (lambda data: data.__setitem__("stretch", [60]), "'stretch' is missing or is not a mapping"),
+    (lambda data: data["stretch"].pop("psrr_db"), r"stretch\.psrr_db must be \{min: number\}"),
+    (lambda data: data["stretch"].__setitem__("cmrr_db", {"max": 60}), r"stretch\.cmrr_db must be \{min: number\}"),
+    (lambda data: data["stretch"].__setitem__("cmrr_db", {"min": 60, "max": 90}), r"stretch\.cmrr_db must be"),
+    (lambda data: data["stretch"].__setitem__("cmrr_db", {"min": "sixty"}), r"stretch\.cmrr_db\.min must be a number"),
+    (lambda data: data["stretch"].__setitem__("cmrr_db", {"min": float("nan")}), r"stretch\.cmrr_db\.min = nan"),
+    (lambda data: data["stretch"].__setitem__("settling_ns", {"max": 200}), "unknown key 'settling_ns'"),
+])
+def test_garbled_stretch_is_refused(tmp_path, change, words):
+    with pytest.raises(SpecError, match=words):
+        specification.load(_write(tmp_path, _edit(change)))

@@ -420,7 +420,7 @@ def test_stand_in_passes(stand_in):
 
     # Check the report and the run folders
     text = (stand_in / "verify" / "report.rst").read_text()
-    assert "\npath: batch ngspice\n" in text and "the CACE path is not written yet" in text
+    assert "\npath: batch ngspice\n" in text and "the design folder holds no CACE datasheet cace/ota.yaml" in text
     assert "Verification passed." in text
     assert (stand_in / "verify" / "offset_histogram.png").read_bytes()[:4] == b"\x89PNG"
     for bench, entry in report["benches"].items():
@@ -655,3 +655,169 @@ def test_bundled_design_against_the_pending_list(tmp_path, monkeypatch, capsys):
     # The prediction misses are exactly the rows of signoff/pending
     assert all(row["state"] != "not compared" for row in report["predictions"])
     assert report["pending"]["unlisted"] == [] and report["pending"]["stale"] == []
+
+
+# Stretch rows
+
+def test_stretch_limits_follow_the_specification(spec):
+    assert verify.STRETCH == {"cmrr.cmrr_db": "cmrr_db", "psrr.psrr_db": "psrr_db",
+                              "swing.swing_vpp": "output_swing_vpp", "noise.cds_uv": "cds_output_noise_uv"}
+    assert set(verify.STRETCH.values()) == set(spec.stretch) == set(specification.STRETCH_KEYS)
+
+
+@pytest.mark.parametrize("side, values, index", [
+    ("min", [65.0, 59.9, 70.0], 1),
+    ("min", [70.0, 65.0, 59.9], 2),
+    ("min", [59.9, 70.0, 65.0], 0),
+    ("min", [61.0, 61.0, 62.0], 0),
+    ("max", [150.0, 210.0, 190.0], 1),
+    ("max", [210.0, 150.0, 190.0], 0),
+    ("max", [190.0, 150.0, 210.0], 2),
+])
+def test_worst_sample_in_every_order(side, values, index):
+    print(f"{side}: {values} -> sample {verify.worst_sample(values, side)}")
+    assert verify.worst_sample(values, side) == index
+
+
+@pytest.mark.parametrize("values, side", [([], "min"), ([1.0], "mid")])
+def test_worst_sample_refuses(values, side):
+    with pytest.raises(ValueError):
+        verify.worst_sample(values, side)
+
+
+def _table_with(*names):
+    extra = {
+        "swing": {"title": "", "instances": {"xdut": ("ota", PORTS)}, "figures": ("swing_vpp", "gain_mid_db"),
+                  "parameters": ()},
+        "cmrr": {"title": "", "instances": {"xdut": ("ota", PORTS)}, "figures": ("cmrr_db", "gain_1k_db"),
+                 "parameters": ()},
+    }
+    return {**{name: STAND_IN_BENCHES[name] for name in ("ac",)}, **{name: extra[name] for name in names}}
+
+
+def _cmrr_runs(spec, values):
+    return [Run("cmrr", spec.corner("tt"), "mos_tt_mismatch", 11 + index, f"runs/cmrr/tt/sample_{index:03d}", index,
+                {"cmrr_db": value, "gain_1k_db": 50.0 + index}) for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, state", [
+    ([65.0, 60.001, 70.0], "pass"),
+    ([65.0, 59.999, 70.0], "fail"),
+    ([59.999, 70.0, 65.0], "fail"),
+    ([70.0, 65.0, 59.999], "fail"),
+])
+def test_cmrr_stretch_row_holds_every_sample_and_never_fails(spec, monkeypatch, values, state):
+    monkeypatch.setattr(benches, "BENCHES", _table_with("cmrr"))
+    monkeypatch.setattr(verify, "LIMITS", {key: value for key, value in verify.LIMITS.items() if key.startswith("ac.")})
+    corners = [spec.corner("tt")]
+    good = Run("ac", corners[0], "mos_tt", 11, "runs/ac/tt", figures={"gain_db": 60.0, "ugf_mhz": 80.0,
+                                                                      "idd_ua": 150.0})
+    judged = verify.judge(spec, corners, [good, *_cmrr_runs(spec, values)], {},
+                          {"tt": {"gain_db": 60.0, "ugf_mhz": 80.0}}, set())
+    row = next(row for row in judged["stretch"] if row.figure == "cmrr.cmrr_db")
+    print(f"cmrr samples {values}: worst {row.value} at seed {row.statistic['worst_seed']}, {row.state}")
+    assert row.value == min(values) and row.state == state and not row.binding
+    assert row.statistic["worst_seed"] == 11 + values.index(min(values))
+    assert judged["failures"] == []
+    assert [(row.figure, row.state) for row in judged["mismatch"]] == [("cmrr.cmrr_db", state),
+                                                                       ("psrr.psrr_db", "not measured")]
+    other = next(row for row in judged["others"] if row.figure == "cmrr.gain_1k_db")
+    assert other.statistic["statistic"] == "sigma" and not other.binding
+
+
+@pytest.mark.parametrize("value, state", [(1.001, "pass"), (0.999, "fail")])
+def test_swing_stretch_row_just_past_its_limit_does_not_fail(spec, monkeypatch, value, state):
+    monkeypatch.setattr(benches, "BENCHES", _table_with("swing"))
+    monkeypatch.setattr(verify, "LIMITS", {key: value for key, value in verify.LIMITS.items() if key.startswith("ac.")})
+    corners = [spec.corner("tt"), spec.corner("ss")]
+    runs = [Run("ac", corner, corner.section, 11, f"runs/ac/{corner.name}",
+                figures={"gain_db": 60.0, "ugf_mhz": 80.0, "idd_ua": 150.0}) for corner in corners]
+    runs += [Run("swing", corners[0], "mos_tt", 11, "runs/swing/tt", figures={"swing_vpp": 1.2, "gain_mid_db": 50.0}),
+             Run("swing", corners[1], "mos_ss", 11, "runs/swing/ss", figures={"swing_vpp": value, "gain_mid_db": 50.0})]
+    predicted = {name: {"gain_db": 60.0, "ugf_mhz": 80.0} for name in ("tt", "ss")}
+    judged = verify.judge(spec, corners, runs, {}, predicted, set())
+    rows = {row.corner: row for row in judged["stretch"] if row.figure == "swing.swing_vpp"}
+    print(f"swing at ss {value}: {rows['ss'].state}, margin {rows['ss'].margin:+.3f}")
+    assert rows["ss"].state == state and rows["tt"].state == "pass"
+    assert judged["failures"] == []
+
+
+def test_failed_run_of_a_stretch_bench_fails(spec, monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", _table_with("swing"))
+    monkeypatch.setattr(verify, "LIMITS", {key: value for key, value in verify.LIMITS.items() if key.startswith("ac.")})
+    corners = [spec.corner("tt")]
+    runs = [Run("ac", corners[0], "mos_tt", 11, "runs/ac/tt", figures={"gain_db": 60.0, "ugf_mhz": 80.0,
+                                                                       "idd_ua": 150.0}),
+            Run("swing", corners[0], "mos_tt", 11, "runs/swing/tt", error="bench swing failed")]
+    judged = verify.judge(spec, corners, runs, {"swing": "1 of 1 runs failed, first: runs/swing/tt: ngspice exit 1"},
+                          {"tt": {"gain_db": 60.0, "ugf_mhz": 80.0}}, set())
+    print(judged["failures"])
+    assert judged["failures"] == ["bench swing: 1 of 1 runs failed, first: runs/swing/tt: ngspice exit 1"]
+
+
+def test_absent_benches(spec, monkeypatch, stand_in):
+    # A stretch bench without its body is reported and does not fail; a binding bench missing from the table fails
+    monkeypatch.setattr(benches, "BENCHES", {**STAND_IN_BENCHES, **_table_with("swing", "cmrr")})
+    absent = verify.absent_benches(stand_in)
+    print(absent)
+    assert absent == {"swing": "the design folder has no body deck benches/swing.spice",
+                      "cmrr": "the design folder has no body deck benches/cmrr.spice"}
+    corners = [spec.corner("tt")]
+    judged = verify.judge(spec, corners, [], {}, {}, set(), absent=absent)
+    stretch = {row.figure: row for row in judged["stretch"]}
+    assert stretch["swing.swing_vpp"].reason == absent["swing"] and stretch["swing.swing_vpp"].state == "not measured"
+    assert stretch["noise.cds_uv"].reason == "no bench noise"
+    others = {row.figure: row for row in judged["others"]}
+    assert others["cmrr.gain_1k_db"].reason == absent["cmrr"] and not others["cmrr.gain_1k_db"].binding
+    assert others["noise.vn_uv"].state == "not measured" and not others["noise.vn_uv"].binding
+    assert not any("swing" in failure or "cmrr" in failure or "noise" in failure for failure in judged["failures"])
+
+    monkeypatch.setattr(benches, "BENCHES", {name: STAND_IN_BENCHES[name] for name in ("ac", "cmfb", "offset")})
+    judged = verify.judge(spec, corners, [], {}, {}, set(), absent={})
+    print("\n".join(judged["failures"]))
+    assert "loop.pm_deg at every corner is not measured (no bench loop)" in judged["failures"]
+
+
+def test_stand_in_without_stretch_bodies_passes(stand_in, monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", {**STAND_IN_BENCHES, **_table_with("swing", "cmrr")})
+    assert _verify(stand_in, "--corners", "mos_tt", "--mc", "2") == 0
+    report = _report(stand_in)
+    assert report["absent"] == {"swing": "the design folder has no body deck benches/swing.spice",
+                                "cmrr": "the design folder has no body deck benches/cmrr.spice"}
+    assert {row["state"] for row in report["stretch"]} == {"not measured"}
+    assert not any(run["bench"] in ("swing", "cmrr") for run in report["runs"])
+    assert "Benches not run:" in (stand_in / "verify" / "report.rst").read_text()
+
+
+# Body hashes of the two paths
+
+def _hashed(spec, path, digest, corner="tt"):
+    return Run("ac", spec.corner(corner), "mos_tt", 11, f"runs/ac/{corner}", figures={"gain_db": 1.0}, path=path,
+               body_hash=digest)
+
+
+@pytest.mark.parametrize("cace_hash, batch_hash, equal", [
+    ("a" * 64, "a" * 64, True),
+    ("b" * 64, "a" * 64, False),
+    ("a" * 64, "b" * 64, False),
+    (None, "a" * 64, False),
+    ("a" * 64, None, False),
+])
+def test_body_hashes_across_paths(spec, cace_hash, batch_hash, equal):
+    runs = [_hashed(spec, verify.CACE, cace_hash, "tt"), _hashed(spec, verify.BATCH, batch_hash, "ss")]
+    states = verify.body_states({"ac": "a" * 64}, runs)
+    print(f"CACE {str(cace_hash)[:4]}, batch {str(batch_hash)[:4]}: {states['ac']}")
+    assert states["ac"]["equal"] is equal
+    assert states["ac"]["cace_runs"] == 1 and states["ac"]["batch_runs"] == 1
+    failures = verify.judge(spec, [spec.corner("tt")], [], {}, {}, set(), bodies=states)["failures"]
+    body_failures = [failure for failure in failures if failure.startswith("bench ac: the run folders")]
+    assert len(body_failures) == (0 if equal else 1)
+
+
+def test_body_hash_is_read_from_the_run_folder(spec, tmp_path):
+    runs = [_hashed(spec, verify.BATCH, "a" * 64, "tt"), _hashed(spec, verify.BATCH, "a" * 64, "ss")]
+    (tmp_path / "runs" / "ac" / "tt").mkdir(parents=True)
+    (tmp_path / "runs" / "ac" / "tt" / "body.sha256").write_text("a" * 64 + "\n")
+    verify.read_hashes(tmp_path, runs)
+    assert runs[0].body_hash == "a" * 64 and runs[1].body_hash is None
+    assert not verify.body_states({"ac": "a" * 64}, runs)["ac"]["equal"]

@@ -1,5 +1,6 @@
-# Layout of the OTA
+# Layouts of the OTA and the CMFB
 
+import json
 import os
 import shutil
 import subprocess
@@ -50,12 +51,18 @@ def klayout_env():
     return env
 
 
-def draw(design_dir):
-    """Run the KLayout generator on DESIGN_DIR/design.json; returns DESIGN_DIR/layout/ota.gds."""
-    design_dir = Path(design_dir)
-    design = design_dir / "design.json"
-    gds = design_dir / "layout" / "ota.gds"
-    command = ["klayout", "-zz", "-r", str(HERE / "ota.py"), "-rd", f"design={design}", "-rd", f"out={gds}"]
+def has_cmfb(design_path):
+    """True where the design point holds a cmfb entry; an unreadable design point is left to the OTA's reader."""
+    try:
+        data = json.loads(Path(design_path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError):
+        return False
+    return isinstance(data, dict) and "cmfb" in data
+
+
+def run_script(script, design, gds):
+    """Run one KLayout generator; returns its output or raises LayoutError with its last line."""
+    command = ["klayout", "-zz", "-r", str(HERE / script), "-rd", f"design={design}", "-rd", f"out={gds}"]
 
     # Give every run its own TMPDIR. The kit's PCell bootstrap writes each preprocessed PCell module to
     # TMPDIR/NAME_pre.py and removes it after import, so runs sharing /tmp delete each other's files
@@ -74,6 +81,20 @@ def draw(design_dir):
         lines = [line for line in output.splitlines() if line.strip()]
         last = lines[-1].removeprefix("layout: error: ") if lines else f"klayout exited with {result.returncode}"
         raise LayoutError(last, output)
+    return output
+
+
+def draw(design_dir):
+    """Draw DESIGN_DIR/layout/ota.gds, and cmfb.gds beside it where the design point holds a cmfb; returns
+    the path of ota.gds and the generators' output."""
+    design_dir = Path(design_dir)
+    design = design_dir / "design.json"
+    gds = design_dir / "layout" / "ota.gds"
+    output = run_script("ota.py", design, gds)
+    if has_cmfb(design):
+        output += "\n" + run_script("cmfb.py", design, design_dir / "layout" / "cmfb.gds")
+    else:
+        output += f"\nlayout: {design} has no cmfb entry, so only ota is drawn"
     return gds, output
 
 
@@ -84,13 +105,19 @@ def check(gds_path, design_path):
 
 
 def check_dir(design_dir):
-    """Check DESIGN_DIR/layout/ota.gds and write DESIGN_DIR/layout/check.txt; returns (failures, report)."""
-    from .checks import report
+    """Check DESIGN_DIR/layout/ota.gds, and cmfb.gds where the design point holds a cmfb, and write
+    DESIGN_DIR/layout/check.txt; returns (failures, report)."""
+    from .checks import check_cmfb, report
 
     design_dir = Path(design_dir)
     gds, design = design_dir / "layout" / "ota.gds", design_dir / "design.json"
     failures = check(gds, design)
-    text = report(failures, gds, design)
+    if has_cmfb(design):
+        cmfb = design_dir / "layout" / "cmfb.gds"
+        failures += [f"cmfb: {failure}" for failure in check_cmfb(cmfb, design)]
+        text = report(failures, f"{gds} and {cmfb}", design)
+    else:
+        text = report(failures, gds, design) + f"note: {design} has no cmfb entry, so only ota is checked\n"
     if design_dir.is_dir():
         (design_dir / "layout").mkdir(exist_ok=True)
         partial = design_dir / "layout" / "check.txt.partial"

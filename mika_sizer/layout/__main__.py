@@ -8,7 +8,7 @@ from . import LayoutError, check_dir, draw
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mika_sizer.layout",
-                                     description="Draw and check the OTA layout of a design folder.")
+                                     description="Draw and check the layouts of ota and cmfb in a design folder.")
     parser.add_argument("words", nargs="+", metavar="[draw|check|build] DESIGN_DIR")
     words = parser.parse_args(argv).words
     if len(words) == 1:
@@ -32,7 +32,7 @@ def main(argv=None):
 
     # Check
     if action in ("check", "build"):
-        print(f"layout: checking {folder}/layout/ota.gds", flush=True)
+        print(f"layout: checking the layouts in {folder}/layout", flush=True)
         failures, text = check_dir(folder)
         print(text, end="", flush=True)
         if failures:

@@ -375,3 +375,107 @@ def report(failures, gds_path, design_path):
     lines = [f"layout check {verdict}: {gds_path} against {design_path}"]
     lines += [f"FAIL {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
+
+
+# CMFB
+
+MIM = (36, 0)
+CAPACITOR = "cap_cmim"
+
+
+def load_cmfb(design_path):
+    """The cmfb entry as {cell, ports, mos, capacitors} with sizes in nm; raises DesignError on anything unusable."""
+    import json
+
+    path = Path(design_path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise design_point.DesignError(f"design point {path} is missing")
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise design_point.DesignError(f"design point {path} cannot be read: {error}")
+    entry = data.get("cmfb") if isinstance(data, dict) else None
+    if not isinstance(entry, dict):
+        raise design_point.DesignError(f"design point {path} has no 'cmfb' entry")
+    mos, capacitors = [], []
+    try:
+        cell, ports = str(entry["cell"]), [str(port) for port in entry["ports"]]
+        for device in entry["devices"]:
+            name, model = str(device["name"]), device["model"]
+            width, length = design_point.nm(device["w"]), design_point.nm(device["l"])
+            if model == CAPACITOR:
+                capacitors.append({"name": name, "w": width, "l": length})
+            elif model in KIND:
+                mos.append({"name": name, "size": (KIND[model], width, length, int(device["ng"]))})
+            else:
+                raise ValueError(f"device {name} has model {model}")
+    except (KeyError, TypeError, ValueError) as error:
+        raise design_point.DesignError(f"design point {path}: the cmfb entry is garbled ({error})")
+    return {"cell": cell, "ports": ports, "mos": mos, "capacitors": capacitors}
+
+
+def check_cmfb(gds_path, design_path):
+    """Failures of the cmfb layout against the cmfb entry of its design point; an empty list is a pass."""
+    try:
+        point = load_cmfb(design_path)
+    except design_point.DesignError as error:
+        return [str(error)]
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        return [f"GDS {gds_path} is missing"]
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        return [f"GDS {gds_path} cannot be read: {str(error).splitlines()[0]}"]
+    cell = layout.cell(point["cell"])
+    if cell is None:
+        return [f"GDS {gds_path} has no cell {point['cell']}"]
+    extracted = Extracted(layout, cell)
+    failures = []
+
+    # Find the ports and rails from their labels
+    for port in point["ports"]:
+        if not extracted.label_net(port):
+            failures.append(f"no label {port} on metal in cell {point['cell']}")
+    rails = {KIND[model]: extracted.label_net(rail) for model, rail in design_point.RAILS.items()}
+
+    failures += check_rings(extracted, rails)
+    failures += check_inventory(point, extracted.transistors, mim_sizes(layout, cell))
+    return failures
+
+
+def mim_sizes(layout, cell):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged()
+    return [(box.width(), box.height()) for box in (polygon.bbox() for polygon in region.each())]
+
+
+def check_inventory(point, transistors, mims):
+    """Every transistor and capacitor of the design point drawn once with its size, and nothing more."""
+    failures = []
+
+    # Pair each listed transistor with a drawn one of its size
+    drawn = [mos.size() for mos in transistors]
+    for device in point["mos"]:
+        if device["size"] in drawn:
+            drawn.remove(device["size"])
+        else:
+            kind, width, length, fingers = device["size"]
+            failures.append(f"device {device['name']} ({kind.upper()}MOS w={width / 1000:g} l={length / 1000:g} "
+                            f"ng={fingers}) is not in the layout")
+    for kind, width, length, fingers in drawn:
+        failures.append(f"the layout holds an unlisted {kind.upper()}MOS w={width / 1000:g} l={length / 1000:g} "
+                        f"ng={fingers}")
+
+    # Pair each capacitor with a MIM plate of its size
+    plates = list(mims)
+    for capacitor in point["capacitors"]:
+        size = (capacitor["w"], capacitor["l"])
+        if size in plates:
+            plates.remove(size)
+        else:
+            failures.append(f"capacitor {capacitor['name']} ({size[0] / 1000:g} x {size[1] / 1000:g} um of MIM) "
+                            "is not in the layout")
+    for width, height in plates:
+        failures.append(f"the layout holds an unlisted MIM plate of {width / 1000:g} x {height / 1000:g} um")
+    return failures

@@ -6,6 +6,9 @@ from rules import LAYERS, PIN_PURPOSE
 
 LIBRARY = "SG13_dev"
 
+# Layers that only the capacitors use
+MIM_LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0)}
+
 
 def um(value):
     return f"{value / 1000:g}u"
@@ -115,3 +118,66 @@ class Ring:
     def centre(self, name):
         side = self.sides[name]
         return side.center().x, side.center().y
+
+
+class Capacitor:
+    """A kit cmim placed with its MIM's lower left corner at (x, y); the top plate is TopMetal1, the bottom Metal5."""
+
+    BRIDGE_OFFSET = 400
+
+    def __init__(self, layout, entry):
+        self.entry = entry
+        params = {"w": um(entry["w"]), "l": um(entry["l"])}
+        self.cell = layout.create_cell("cmim", LIBRARY, params)
+        if self.cell is None:
+            raise RuntimeError(f"the kit PCell {LIBRARY}.cmim is not available (is KLAYOUT_PATH set?)")
+        mim = db.Region(self.cell.begin_shapes_rec(layout.layer(*MIM_LAYERS["MIM"])))
+        if mim.is_empty():
+            raise RuntimeError(f"the kit PCell cmim {params} drew no MIM")
+        self.frame = mim.bbox()
+        self.width, self.height = self.frame.width(), self.frame.height()
+        if (self.width, self.height) != (entry["w"], entry["l"]):
+            raise RuntimeError(f"{entry['name']}: the PCell drew a MIM of {self.width / 1000:g} x {self.height / 1000:g} um "
+                               f"for w={entry['w'] / 1000:g} l={entry['l'] / 1000:g} um")
+        self.x = self.y = 0
+
+    def place(self, top, x, y):
+        self.x, self.y = x, y
+        top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x - self.frame.left, y - self.frame.bottom)))
+
+    def mim(self):
+        return db.Box(self.x, self.y, self.x + self.width, self.y + self.height)
+
+    def plate_vias(self, rules, count=5):
+        """Heights of the Via4 cuts from the bottom plate down to its spine, about the plate's centre."""
+        pitch = 2 * (rules["Vn_a"] + rules["Vn_b"])
+        mim = self.mim()
+        heights = [mim.center().y + (index - count // 2) * pitch for index in range(count)]
+        return [y for y in heights if mim.bottom + pitch <= y <= mim.top - pitch] or [mim.center().y]
+
+    def bridge(self, shapes, direction, x, y, rules):
+        """TopMetal1 from the top plate out to a TopVia1 on a Metal5 island at (x, y); returns the height of its Via4."""
+        mim = self.mim()
+        dx, dy = direction
+        offset = self.BRIDGE_OFFSET
+        if dy:
+            top_via, via4 = y - dy * offset, y + dy * offset
+        else:
+            top_via, via4 = y + offset, y - offset
+        cut, over = rules["TV1_a"], rules["TV1_d"]
+        half = rules["TM1_a"] // 2
+        reach = cut // 2 + over
+
+        # Bridge out of the plate
+        if dx:
+            inner = mim.center().x
+            shapes.box("TopMetal1", min(inner, x + dx * reach), top_via - half, max(inner, x + dx * reach), top_via + half)
+        else:
+            inner = mim.center().y
+            shapes.box("TopMetal1", x - half, min(inner, top_via + dy * reach), x + half, max(inner, top_via + dy * reach))
+        shapes.centred("TopVia1", x, top_via, cut, cut)
+
+        # Island under the cut, long enough for the Via4 beside it
+        island = cut + 2 * rules["TV1_c"]
+        shapes.box("Metal5", x - island // 2, min(top_via, via4) - island // 2, x + island // 2, max(top_via, via4) + island // 2)
+        return via4

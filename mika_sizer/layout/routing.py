@@ -83,3 +83,7 @@ class Router:
             boxes[net] = db.Box(x - self.wire // 2, bottom, x + self.wire // 2, top)
             self.shapes.box("Metal4", *(boxes[net].left, bottom, boxes[net].right, top))
         return boxes
+
+    def reach_spine(self, net, y):
+        """Make the net's spine reach a cut at height y that is drawn elsewhere."""
+        self.stacks.append((net, None, y))

@@ -42,6 +42,13 @@ limits:
   offset_sigma_mv: {max: 2}
   supply_current_ua: {max: 300}
 
+# Stretch limits, reported without failing (equal to the stretch rows of the sign-off limits file)
+stretch:
+  cmrr_db: {min: 60}
+  psrr_db: {min: 60}
+  cds_output_noise_uv: {max: 200}
+  output_swing_vpp: {min: 1.0}
+
 # Design targets, tighter than the limits
 targets:
   dc_gain_db: 55

@@ -36,8 +36,8 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | command | reads | writes |
 | --- | --- | --- |
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
-| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota` and `cmfb`, and the body deck and short form of every testbench in `benches/` |
-| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds` and the layout check report `layout/check.txt` |
+| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota` and `cmfb`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
+| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds` and the layout check report `layout/check.txt` |
 | `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
 | `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
 
@@ -51,8 +51,8 @@ A design folder holds what mika-sizer writes there, and nothing else:
 
 | entry | written by |
 | --- | --- |
-| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `cmfb.sch`, `cmfb.sym`, `cmfb.spice`, `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for `ac`, `loop`, `cmfb` and `offset` | `mika-sizer size` |
-| `layout/ota.gds`, `layout/check.txt` | `mika-sizer layout` |
+| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `cmfb.sch`, `cmfb.sym`, `cmfb.spice`, `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for every testbench, `cace/` | `mika-sizer size` |
+| `layout/ota.gds`, `layout/cmfb.gds`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
 | `verify/` | `mika-sizer verify` |
 | `views/` | the committed views, not built yet |
@@ -69,23 +69,53 @@ The switched-capacitor CMFB is sized after the core, from the core's bias voltag
 
 ## Verification
 
-`mika-sizer verify` simulates the schematic netlists of a design folder with the body decks in its `benches/`. The benches `ac`, `loop` and `cmfb` run at every corner of the specification whose model section you give in `--corners`, the crossings ss_cold and ff_hot included. The mismatch bench `offset` runs `--mc` times at tt in the kit's mismatch section (`mos_tt_mismatch`), with the seeds `--seed`, `--seed` + 1 and so on. The CACE path is not written yet, so every deck runs in batch ngspice: the kit's corner section, `cap_typ`, `.temp`, `.param vdd` and `.option seed` are placed after the body's title line, with the cell netlists that the bench instantiates. Each run has one ngspice thread and a folder of its own, and `-j` sets how many run at once.
+`mika-sizer verify` simulates the schematic netlists of a design folder with the body decks in its `benches/`. The benches `ac`, `loop`, `cmfb`, `swing` and `noise` run at every corner of the specification whose model section you give in `--corners`, the crossings ss_cold and ff_hot included. The mismatch benches `offset`, `cmrr` and `psrr` run `--mc` times at tt in the kit's mismatch section (`mos_tt_mismatch`), with the seeds `--seed`, `--seed` + 1 and so on. Each run has one ngspice thread and a folder of its own, and `-j` sets how many run at once.
 
-verify prints every run as it finishes, then a table of each limit at each corner with its margin, and the predictions against the simulation. It writes its results into `verify/` in the design folder:
+Two paths run the same body decks. verify runs CACE first, on the datasheet that `size` writes into the design folder, and takes every figure that CACE gives for a point. Each point that CACE does not serve (because CACE is not installed, fails, or gives no usable figure for it) then runs in batch ngspice, where the kit's corner section, `cap_typ`, `.temp`, `.param vdd` and `.option seed` are placed after the body's title line, with the cell netlists that the bench instantiates. The report names the path of every figure and, for every run in batch ngspice, the reason.
+
+### The CACE datasheet
+
+`size` writes `cace/ota.yaml` in the datasheet format of CACE 2.13 (format 5.2). It holds the pins of `ota`, the default conditions and one parameter for each bench and corner, such as `ac_tt` or `loop_ss_cold`. A parameter is needed for each corner because CACE runs every combination of the values of its conditions, while the corners of the specification pair a model section with a temperature and a supply. Each parameter carries its corner's section, temperature and supply as the conditions `corner`, `temperature` and `vdd`, and the limits of the specification on the figures of its bench. A mismatch bench has one parameter at tt, with the seeds as a collated condition `seed`. The offset limit is placed on the sigma that `cace/scripts/sigma.py` computes from the samples, CMRR and PSRR are held at their worst sample, and stretch limits carry `fail: false`.
+
+Every bench has a template `cace/templates/BENCH.sch`, an xschem schematic that holds one code block. The block loads the kit's corner library at section `CACE{corner}` and `cap_typ` through `CACE{PDK_ROOT}` and `CACE{PDK}`, sets `.temp CACE{temperature}`, `.param vdd=CACE{vdd}` and `.option seed=CACE{seed}`, sets `num_threads=1`, includes the cell netlists and the body deck `benches/BENCH.spice` by their paths under `CACE{root}`, and writes the bench's figures into the result file that CACE reads. Nothing of the body is copied into a template, so CACE, batch ngspice and sign-off run the same body deck.
+
+You can run the datasheet by hand, for example `cace build/cds_column/cace/ota.yaml -s schematic -p ac_tt`. CACE then writes its netlist and runs into `cace/netlist/` and `cace/runs/` of the design folder.
+
+### How verify runs CACE
+
+verify installs nothing. It copies the datasheet into `verify/cace/ota.yaml`, with the output paths moved into `verify/cace/` and the seeds of the run (`--seed` for the corner runs, the `--mc` seeds for the mismatch benches), and runs `python3 -m cace` on the parameters of the corners you asked for, with at most `-j` runs at once. CACE is not used at all when its Python module is missing, when the design folder holds no datasheet, or when the datasheet's limits differ from the specification's. CACE is stopped when it has not finished within 600 s for every run that one worker takes in turn, plus 600 s for netlisting, and every point then runs in batch ngspice.
+
+Each CACE run folder is judged on its own. Its figures are taken only when all of the following hold, and otherwise its point runs in batch ngspice with the failed condition as the reason:
+
+- the ngspice output holds no error line,
+- the deck that xschem wrote includes the bench's body deck,
+- the result file holds one line with one number for each figure of the bench, each within a relative 1e-5 of the figure that the ngspice log prints,
+- the run's section, temperature, supply and seed are those of its point.
+
+### Stretch limits
+
+The specification's `stretch:` mapping holds the stretch rows of the sign-off limits file that belong to `ota`: CMRR and PSRR of at least 60 dB at every mismatch sample, an output swing of at least 1.0 Vpp and a CDS output noise of at most 200 uV. verify judges and reports them like the limits, but a miss or a figure that is not measured does not fail it. A bench that carries no limit, only stretch rows, and whose body deck the design folder lacks is reported as not run.
+
+### Results
+
+verify prints every run as it finishes, then a table of each limit and each stretch limit at each corner with its margin and path, and the predictions against the simulation. It writes its results into `verify/` in the design folder:
 
 | file | contents |
 | --- | --- |
-| `report.rst`, `report.json` | the verdict, the path that ran and why, every figure with its corner, limit and margin, the offset sigma with its mean, count and seeds, the predictions with their errors, and the SHA-256 of every body deck |
-| `offset_histogram.png` | the offset samples |
-| `runs/BENCH/CORNER/` | the deck, the ngspice log and `body.sha256` of one run, with a `sample_NNN/` folder for each mismatch sample |
+| `report.rst`, `report.json` | the verdict, the path of every figure and why batch ngspice ran where it did, every figure with its corner, limit and margin, the stretch rows, the offset sigma and the worst CMRR and PSRR sample with their means, counts and seeds, the predictions with their errors, and the body hash of every bench by path |
+| `BENCH_histogram.png` | the samples of `offset`, `cmrr` and `psrr` |
+| `runs/BENCH/CORNER/` | the deck, the ngspice log and `body.sha256` of one batch run, with a `sample_NNN/` folder for each mismatch sample |
+| `cace/` | the copy of the datasheet, CACE's log `cace.log`, and its run folders in `runs/RUN_*/parameters/PARAMETER/`, each with `body.sha256` |
 
-The offset row is the sample standard deviation about the mean, so a systematic offset does not count against it. verify exits with 1, and the report says that verification failed, when a run fails, a measure fails, a figure is missing or a figure is past its limit. A missing or garbled design folder, an unknown model section, a `--mc` below 1 or a missing body deck is refused with one line and exit 2, before anything runs. The report is written into a temporary folder that replaces `verify/` only when it is complete.
+Every run folder of both paths holds `body.sha256`, the SHA-256 of the body deck that it ran. The report reads the hashes back from the folders of the runs that gave figures and lists them by path, and verify fails when one differs from the hash of the body deck.
+
+The offset row is the sample standard deviation about the mean, so a systematic offset does not count against it. verify exits with 1, and the report says that verification failed, when a run fails (of any bench, stretch benches included), a measure fails, a figure of a limit is missing or past its limit, or a body hash differs. A missing or garbled design folder, an unknown model section, a `--mc` below 1 or a missing body deck of `ac`, `loop`, `cmfb` or `offset` is refused with one line and exit 2, before anything runs. The report is written into a temporary folder that replaces `verify/` only when it is complete.
 
 The design point's DC gain and unity-gain frequency are held against `ac` at every corner with a target of 10 %, the gain compared as a linear gain. The unity-gain frequency is the prediction with the CMFB load (`ugf_with_cmfb_mhz`), because `ac` holds the CMFB's clocks in phi2. A miss is printed and reported. With `--pending signoff/pending`, every miss must stand in the list as `prediction:gain_db:CORNER` or `prediction:ugf_mhz:CORNER` with its reason, and verify fails on a miss that is not listed and on a listed row whose prediction is back within 10 %.
 
 ## Sign-off
 
-`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota` and `cmfb`, the short forms of the testbenches, and the planted faults in `tests/faults/`. `cmfb` has no layout yet, so every row is also judged with the extracted `ota` and the `cmfb` schematic, as the item `ROW/schematic`, and the row itself stands in `signoff/pending` until the layout exists.
+`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota` and `cmfb`, both laid out and extracted with R and C, the short forms of the testbenches, and the planted faults in `tests/faults/`. Every row is judged on the extracted netlists of both cells.
 
 | testbench | method | prints |
 | --- | --- | --- |
@@ -93,6 +123,9 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 | `loop` | differential probe (two injections) at the OTA outputs in the x1 network of 1 pF sampling, feedback and load capacitors | `pm_deg`, `crossover_mhz` |
 | `cmfb` | probe in `cmc` between the two cells, clocks static in phi1 and again in phi2 | `pm_phi1_deg`, `pm_phi2_deg`, the lower as `pm_deg` |
 | `offset` | operating point in unity-gain DC feedback, one run a mismatch sample | `vos_mv` |
+| `cmrr`, `psrr` | AC at 1 kHz, one run a mismatch sample, the differential gain over the gain from the input common mode or from VDD | `cmrr_db`, `psrr_db` |
+| `swing` | DC sweep of the differential output through a servo, the open-loop gain read at every point | `swing_vpp`, the range within 6 dB of mid-scale |
+| `noise` | `.noise` of both samplings through the switches and of the x1 amplify network | `vn_uv`, `cds_uv` |
 
 In every testbench `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
 
@@ -124,7 +157,7 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 | folder | contents |
 | --- | --- |
 | `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `design`, `xschem`, `benches`, `operating`, `verify` |
-| `mika_sizer/layout/` | KLayout scripts that draw `ota` and the layout check |
+| `mika_sizer/layout/` | KLayout scripts that draw `ota` and `cmfb`, and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
