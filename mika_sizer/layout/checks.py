@@ -181,24 +181,31 @@ def runs(transistors):
     return sorted(found, key=lambda run: (run[0].kind, run[0].activ.bottom, run[0].activ.left))
 
 
+def read_cell(gds_path, name):
+    """The extracted top cell NAME of a GDS, or one line saying why it cannot be read."""
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        return f"GDS {gds_path} is missing"
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        return f"GDS {gds_path} cannot be read: {str(error).splitlines()[0]}"
+    cell = layout.cell(name)
+    if cell is None:
+        return f"GDS {gds_path} has no cell {name}"
+    return Extracted(layout, cell)
+
+
 def check(gds_path, design_path):
     """Failures of the layout against its design point, one line each; an empty list is a pass."""
     try:
         point = design_point.load(design_path)
     except design_point.DesignError as error:
         return [str(error)]
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        return [f"GDS {gds_path} is missing"]
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        return [f"GDS {gds_path} cannot be read: {str(error).splitlines()[0]}"]
-    cell = layout.cell(point["cell"])
-    if cell is None:
-        return [f"GDS {gds_path} has no cell {point['cell']}"]
-    extracted = Extracted(layout, cell)
+    extracted = read_cell(gds_path, point["cell"])
+    if isinstance(extracted, str):
+        return [extracted]
     failures = []
 
     # Find the rails from the port labels
@@ -420,18 +427,9 @@ def check_cmfb(gds_path, design_path):
         point = load_cmfb(design_path)
     except design_point.DesignError as error:
         return [str(error)]
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        return [f"GDS {gds_path} is missing"]
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        return [f"GDS {gds_path} cannot be read: {str(error).splitlines()[0]}"]
-    cell = layout.cell(point["cell"])
-    if cell is None:
-        return [f"GDS {gds_path} has no cell {point['cell']}"]
-    extracted = Extracted(layout, cell)
+    extracted = read_cell(gds_path, point["cell"])
+    if isinstance(extracted, str):
+        return [extracted]
     failures = []
 
     # Find the ports and rails from their labels
@@ -441,7 +439,7 @@ def check_cmfb(gds_path, design_path):
     rails = {KIND[model]: extracted.label_net(rail) for model, rail in design_point.RAILS.items()}
 
     failures += check_rings(extracted, rails)
-    failures += check_inventory(point, extracted.transistors, mim_sizes(layout, cell))
+    failures += check_inventory(point, extracted.transistors, mim_sizes(extracted.layout, extracted.cell))
     return failures
 
 
