@@ -78,13 +78,13 @@ The plan of the column stage was read against its requirements and the locked sp
      - With the clocks static in ``phi1`` the sense gain is lower than in ``phi2``, so the margin is read where it is larger.
      - serious
      - The ``cmfb`` testbench breaks ``cmc`` between the two cells with a probe, measures the clocks static in ``phi1`` and again in ``phi2``, and prints the lower margin as ``pm_deg``. The sizing predicts both phases and refuses a common-mode loop that crosses above the x1 loop or misses the margin limit.
-     - ``tests/test_probe.py`` holds the probe against a two-pole loop of known margin (60 and 45 deg) and checks that ``pm_deg`` is the lower margin with either phase lower. In ``signoff run`` of 2026-12-22 the lower margin was 82.8 deg at ``ss_cold``. ``tests/test_cmfb_tables.py`` compares the predicted crossovers with the testbench at tt: ``phi1`` agrees within 2 %, while ``phi2`` is predicted 15 % low, so the ratio of the crossovers misses its 10 % bound. That case is kept as an expected failure (``case:cmfb_crossover_prediction``).
+     - ``tests/test_probe.py`` holds the probe against a two-pole loop of known margin (60 and 45 deg) and checks that ``pm_deg`` is the lower margin with either phase lower. In ``signoff run`` of ``bash .ci/run`` on a clean clone on 2026-12-22 the lower margin was 82.65 deg at ``ss_cold``. ``tests/test_cmfb_tables.py`` compares the predicted crossovers with the testbench at tt: ``phi1`` is predicted 3 % high and ``phi2`` 8 % low, so the ratio of the crossovers (1.03 predicted, 1.16 simulated) misses its 10 % bound. That case is kept as an expected failure (``case:cmfb_crossover_prediction``).
    * - 12
      - switches at the slow-cold crossing
      - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
      - minor
-     - The switches of the CMFB are sized at the slow-cold crossing at their own node voltage, from an ngspice run of transmission gates over a set of widths, so that the two switches in series with Cs stay within 10 ns. The tables alone had put the 0.3 um gates at half their simulated resistance. The switches of the column and the hold droop at ff, 85 C and 1.08 V wait for ``cds_column``.
-     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC. The column's switches are not built yet (``cell:cds_column``, ``release:crossings``).
+     - The switches of the CMFB are sized at the slow-cold crossing at their own node voltage, from an ngspice run of transmission gates over a set of widths, so that the two switches in series with Cs stay within 10 ns. The tables alone had put the 0.3 um gates at half their simulated resistance. The column's switches are sized the same way at the worst level each passes, measured in ngspice as drawn in fingers of at most 4 um, and the hold droop of the off switches is checked at ff, 85 C and 1.08 V.
+     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC, and ``tests/test_column_tables.py`` does the same for the column's switches. In ``make size`` of 2026-12-22 every column switch came to 8.5 to 10 ns, and the droop to 0.10 mV differential (bound 1 mV) and 1.17 mV common mode (bound 10 mV) over 2 us. The ``settle`` testbench at the crossings waits for the column's layout (``cell:cds_column``, ``release:crossings``).
 
 Cases from the second review
 ----------------------------
@@ -271,19 +271,19 @@ Sizing the switched-capacitor CMFB and running ``mika-sizer verify`` on the sche
      - test or run
    * - 28
      - switches sized from one table width
-     - The tables are swept at W = 10 um. Scaled down to 0.3 um they put a transmission gate at 0.4 V and ss_cold at 20 kOhm, where ngspice gives 38 kOhm, and a 4.9 um gate at 0.55 V at 25 kOhm, where ngspice gives 16 kOhm.
+     - The tables are swept at W = 10 um. Scaled down to 0.3 um they put a transmission gate at 0.4 V and ss_cold at 20 kOhm, where ngspice gives 38 kOhm, and a 4.9 um gate at 0.55 V at 25 kOhm, where ngspice gives 16 kOhm (``tests/test_cmfb_tables.py`` on the design sized from the tables, 2026-12-22).
      - serious
      - ``size`` simulates transmission gates over a set of widths at ss, -40 C and 1.08 V at the switches' own node voltages and sizes every CMFB switch from that run.
      - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design and holds it within 5 % of the design point.
    * - 29
      - refresh error of the CMFB out of reach with equal shares
-     - With the RC of each phase split evenly between the two switches in series with Cs, the NMOS of the switch on vbn (a low node where its PMOS is off) left so much charge on Cs at ff that the least capacitor within 1 mV was 0.47 pF, and the core sized with that load missed its unity-gain target (66.3 MHz against 72 MHz at ff_hot).
+     - On the design with source and sink budgets of 0.25 V, with the RC of each phase split evenly between the two switches in series with Cs, the NMOS of the switch on vbn (a low node where its PMOS is off) left so much charge on Cs at ff that the least capacitor within 1 mV was 0.47 pF, and the core sized with that load missed its unity-gain target (66.3 MHz against 72 MHz at ff_hot).
      - serious
-     - The switch on the top plate takes the larger share of the RC, chosen with the PMOS to NMOS ratio for the least capacitance. The bundled design has Cc = Cs = 0.29 pF and a worst refresh error of 0.97 mV at ff_hot.
+     - The share of the RC that the switch on the top plate takes is searched with the PMOS to NMOS ratio for the least capacitance. The bundled design (``make size`` of 2026-12-22) has Cc = Cs = 0.22 pF with an even share and a PMOS 1.5 times its NMOS, and a worst refresh error of 0.99 mV at ff_hot.
      - ``tests/test_cmfb.py`` (least capacitance, one step less missing the bound at every ratio and share, the shares holding the RC of each phase).
    * - 30
      - unity-gain frequency predicted low in phi2
      - ``mika-sizer verify`` found the predicted unity-gain frequency 12.7 % low at ss and 17.3 % low at ss_cold against ``ac``, which holds the clocks in phi2. The prediction loaded each output with all of Cs, while Cs sits behind the two switches in series with it, 34 kOhm in all at ss_cold.
      - minor
      - The design point predicts ``ac`` with Cs behind the switches' resistance, simulated at every corner. The sizing still holds its target with all of Cs on the outputs, which is the safer figure.
-     - The errors against the ``ac`` figures of the schematics came to -2.1 % to +0.3 % at the five corners (``make size`` and ``make verify`` of 2026-12-22), and ``mika-sizer verify --pending signoff/pending`` fails on any prediction outside 10 % that is not listed. The common-mode loop's crossover in phi2 is still predicted 15 % low at tt, where the switches are only 4.3 kOhm (``case:cmfb_crossover_prediction``).
+     - The errors against the ``ac`` figures of the schematics came to -1.4 % to +0.6 % at the five corners (``make verify`` in ``bash .ci/run`` on a clean clone, 2026-12-22), and ``mika-sizer verify --pending signoff/pending`` fails on any prediction outside 10 % that is not listed. The common-mode loop's crossover in phi2 is still predicted 8 % low at tt, where the switches are only a few kOhm (``case:cmfb_crossover_prediction``).

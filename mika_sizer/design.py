@@ -8,15 +8,15 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mika_sizer import benches, cace, cmfb, sizing, specification, xschem
+from mika_sizer import benches, cace, cmfb, column, sizing, specification, xschem
 from mika_sizer.layout import MARKER, folder_kind
 
 BENCHES = ("ac", "loop", "cmfb", "offset", "cmrr", "psrr", "swing", "noise")
 CMFB_PASSES = 3
 
 # What a design folder may hold: the files of size, and the folders that later commands write into it
-SIZE_FILES = ("design.json", "design_point.rst", "ota.sch", "ota.sym", "ota.spice", "cmfb.sch", "cmfb.sym",
-              "cmfb.spice")
+SIZE_FILES = ("design.json", "design_point.rst") + tuple(
+    f"{cell}{suffix}" for cell in ("ota", "cmfb", "cds_capacitors", "cds_column") for suffix in (".sch", ".sym", ".spice"))
 SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}{form}.spice" for bench in BENCHES for form in ("", ".short"))
 LAYOUT_FILES = ("ota.gds", "cmfb.gds", "check.txt", "check.txt.partial")
 OPERATING_FILES = (".spiceinit", "op.spice", "run.log", "run.out")
@@ -78,7 +78,29 @@ def report(point):
              f"{term['total_mv']:.3f}"] for name, term in point["offset"]["terms"].items()]
     lines += [_table(rows, ["pair", "weight", "threshold (mV)", "current factor (mV)", "total (mV)"]), ""]
     lines += cmfb_report(point["cmfb"])
+    lines += column_report(point["column"])
     return "\n".join(lines)
+
+
+def column_report(cells):
+    """The column stage part of the design point report."""
+    capacitors, stage = cells["cds_capacitors"], cells["cds_column"]
+    lines = ["Column stage", "------------", "",
+             f"The capacitor array uses one cap_cmim unit of {capacitors['unit_pf']:g} pF "
+             f"({capacitors['unit_side_um']:g} um a side) for Cs and Cf. {capacitors['unit_reason'].rstrip('.')}.", "",
+             stage["switch_reason"], ""]
+    rows = [[role, f"{entry['nmos_um']:g}", f"{entry['pmos_um']:g}", f"{entry['node_v']:.3f}",
+             f"{entry['resistance_kohm']:.2f}", f"{entry['load_pf']:.3f}", f"{entry['rc_ns']:.2f}"]
+            for role, entry in stage["switches"].items()]
+    lines += [_table(rows, ["switch", "NMOS W (um)", "PMOS W (um)", "worst node (V)", "R (kOhm)", "load (pF)",
+                            "R C (ns)"]), ""]
+    lines += [f"The hold droop is checked at {stage['droop_corner']} over {stage['hold_ns']:g} ns. "
+              f"{stage['droop_reason']}", ""]
+    rows = [[name, f"{entry['leakage_na']:.4f}", entry["reach"], f"{entry['error_mv']:.4f}", f"{entry['bound_mv']:g}",
+             "met" if entry["holds"] else "missed"] for name, entry in stage["droop"].items()]
+    lines += [_table(rows, ["held node", "leakage (nA)", "reaches the outputs as", "error (mV)", "bound (mV)",
+                            "state"]), ""]
+    return lines
 
 
 def cmfb_report(cell):
@@ -150,7 +172,7 @@ def build(spec, lut_dir, command, log=print):
     loop = cmfb.loop(loaded, best["analysis"], sized, switch_ohm)
     cmfb.check_loop(loaded, best["analysis"], loop)
     stage = loaded.stage
-    return {
+    point = {
         "cell": "ota",
         "ports": list(sizing.PORTS),
         "command": command,
@@ -171,6 +193,9 @@ def build(spec, lut_dir, command, log=print):
         "rows": best["layout_rows"],
         "cmfb": cmfb.cell(sized, loop, command),
     }
+    with tempfile.TemporaryDirectory(prefix="mika-sizer-column-") as folder:
+        point["column"] = column.build(spec, point, folder, command, log=log)
+    return point
 
 
 def _foreign(folder):
@@ -253,6 +278,7 @@ def run(spec_path, out_dir, lut_dir, log=print):
         log("size: schematics, symbols and netlists of ota and cmfb by xschem")
         xschem.write_cell(point, work, command=command)
         xschem.write_cell(point["cmfb"], work, command=command)
+        column.write_views(point["column"], work, work, command=command)
         for bench in BENCHES:
             log(f"size: body deck of bench {bench}")
             benches.netlist(bench, work, command=command, parameters=specification.bench_parameters(spec))

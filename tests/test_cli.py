@@ -15,6 +15,7 @@ from mika_sizer.layout import MARKER
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POINT = CASES / "ota_design_point.json"
+COLUMN = CASES / "column" / "column.json"
 SPEC = ROOT / "specs" / "cds_column.yaml"
 CONFIG = ROOT / "signoff" / "cds_column.toml"
 
@@ -38,6 +39,7 @@ def small_point(spec, lut_dir, command, log=print):
     loop = {"tt": {"sense_phi1": 0.7, "sense_phi2": 0.8, "crossover_phi1_mhz": 20.0, "crossover_phi2_mhz": 21.0,
                    "pm_deg": 85.0}}
     point["cmfb"] = cmfb.cell(sized, loop, command)
+    point["column"] = json.loads(COLUMN.read_text())
     return point
 
 

@@ -52,9 +52,9 @@ def test_switch_resistance_against_ngspice(role, cell, tmp_path):
     assert simulated * 1e3 * cell["cs_pf"] * 1e-12 <= spec.targets["switch_rc_ns"] * 1e-9 * share * (1 + TOLERANCE)
 
 
-# Listed miss (case:cmfb_crossover_prediction in signoff/pending): the phi2 crossover is predicted about 15 % low at
-# tt, where the switches in series with Cs are only a few kOhm, so their resistance does not explain it
-@pytest.mark.xfail(strict=True, reason="the phi2 crossover is predicted about 15 % low")
+# Listed miss (case:cmfb_crossover_prediction in signoff/pending): the ratio of the two crossovers is predicted
+# about 11 % low at tt, where the switches in series with Cs are only a few kOhm
+@pytest.mark.xfail(strict=True, reason="the ratio of the phi2 and phi1 crossovers is predicted about 11 % low")
 def test_common_mode_loop_against_the_cmfb_testbench(cell, tmp_path):
     """The predicted crossovers and their ratio against the cmfb testbench on the schematics at tt."""
     spec = specification.load(SPEC)

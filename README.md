@@ -36,7 +36,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | command | reads | writes |
 | --- | --- | --- |
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
-| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota` and `cmfb`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
+| `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
 | `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds` and the layout check report `layout/check.txt` |
 | `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
 | `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
@@ -51,7 +51,7 @@ A design folder holds what mika-sizer writes there, and nothing else:
 
 | entry | written by |
 | --- | --- |
-| `.mika-sizer`, `design.json`, `design_point.rst`, `ota.sch`, `ota.sym`, `ota.spice`, `cmfb.sch`, `cmfb.sym`, `cmfb.spice`, `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for every testbench, `cace/` | `mika-sizer size` |
+| `.mika-sizer`, `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column` (`CELL.sch`, `CELL.sym`, `CELL.spice`), `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for every testbench, `cace/` | `mika-sizer size` |
 | `layout/ota.gds`, `layout/cmfb.gds`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
 | `verify/` | `mika-sizer verify` |
@@ -61,7 +61,7 @@ When you run `size` again into a design folder, it replaces the folder whole. Th
 
 `size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The testbench bodies take the load, the sampling and feedback capacitors, the reference current and both common modes from the specification as `.param` lines.
 
-The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
+The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. The column has no layout and no testbench yet. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
 
 `python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
 
@@ -156,7 +156,7 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 
 | folder | contents |
 | --- | --- |
-| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `design`, `xschem`, `benches`, `operating`, `verify` |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify` |
 | `mika_sizer/layout/` | KLayout scripts that draw `ota` and `cmfb`, and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
