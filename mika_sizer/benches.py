@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import specification
+from . import column, specification
 from .xschem import XschemError, run_xschem, tcl_word, xschem_command
 
 BENCH_FOLDER = Path(__file__).resolve().parent.parent / "benches"
@@ -71,6 +71,13 @@ BENCHES = {
         "figures": ("vn_uv", "cds_uv", "ktc_uv", "sampling_uv", "amplify_uv"),
         "parameters": ("cload", "iref", "vicm", "vocm", "csample", "cfeed"),
         "short_points": 20,
+    },
+    "settle": {
+        "title": "* settle bench of cds_column: settling of the differential output after phi_a rises, at x1 and at x2",
+        "instances": {"xdut": ("cds_column", " ".join(column.PORTS))},
+        "figures": ("x1_ns", "x2_ns", "step_x1_v", "step_x2_v"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": None,
     },
 }
 STAGE_PARAMETERS = tuple(dict.fromkeys(name for bench in BENCHES.values() for name in bench["parameters"]))
