@@ -42,7 +42,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
      - serious
      - Settling is measured by ``settle`` from an ideal stepped column source, and noise by ``noise`` from ``.noise`` of both samplings through the switches and of the amplify network.
-     - ``tests/test_noise.py`` holds ``cds_uv`` against a hand calculation at 27 C on four stand-ins and shows that switching one noise source off changes it. The ``settle`` testbench waits for the column (``bench:settle``).
+     - ``tests/test_noise.py`` holds ``cds_uv`` against a hand calculation at 27 C on four stand-ins and shows that switching one noise source off changes it. The ``settle`` testbench drives the column's schematic from an ideal stepped source, and ``make verify`` of 2026-12-22 gave steps of 0.498 to 0.502 V and settling of 35.9 to 61.2 ns at x1 and 47.6 to 71.1 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in).
    * - 6
      - ``trnoise`` and clock edges
      - A clock edge on a ``trnoise`` sample instant stops the PSP model with "Timestep too small", and long noisy transients overrun CI.
@@ -54,7 +54,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A unity-gain reset ties the output common mode to the input's 0.6 V or more and leaves too little swing at 1.08 V.
      - serious
      - The summing nodes are held at ``vicm`` and the outputs at ``vocm`` through switches during reset and sampling. The sources and sinks are sized for 0.175 V and the cascodes at gm/ID 22, which took the swing at ss from 0.46 to 0.87 Vpp.
-     - The ``swing`` testbench reads the open-loop gain along a DC sweep of the differential output, and ``tests/test_swing.py`` holds its range against stand-ins limited on either side, just inside and just outside 6 dB. The bundled design gives 0.870 Vpp at ss and 0.850 Vpp at ff_hot, below the 1.0 Vpp stretch row (``stretch:output_swing`` lists the attempts). The ``settle`` testbench waits for the column (``bench:settle``).
+     - The ``swing`` testbench reads the open-loop gain along a DC sweep of the differential output, and ``tests/test_swing.py`` holds its range against stand-ins limited on either side, just inside and just outside 6 dB. The bundled design gives 0.870 Vpp at ss and 0.850 Vpp at ff_hot, below the 1.0 Vpp stretch row (``stretch:output_swing`` lists the attempts). The ``settle`` testbench drives the column's schematic from an ideal stepped source, and ``make verify`` of 2026-12-22 gave steps of 0.498 to 0.502 V and settling of 35.9 to 61.2 ns at x1 and 47.6 to 71.1 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in).
    * - 8
      - noise limit below the kT/C floor
      - Four samplings on 1 pF give 129 uV at 27 C, so a 150 uV limit leaves the OTA almost nothing.
@@ -84,7 +84,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
      - minor
      - The switches of the CMFB are sized at the slow-cold crossing at their own node voltage, from an ngspice run of transmission gates over a set of widths, so that the two switches in series with Cs stay within 10 ns. The tables alone had put the 0.3 um gates at half their simulated resistance. The column's switches are sized the same way at the worst level each passes, measured in ngspice as drawn in fingers of at most 4 um, and the hold droop of the off switches is checked at ff, 85 C and 1.08 V.
-     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC, and ``tests/test_column_tables.py`` does the same for the column's switches. In ``make size`` of 2026-12-22 every column switch came to 8.5 to 10 ns, and the droop to 0.10 mV differential (bound 1 mV) and 1.17 mV common mode (bound 10 mV) over 2 us. The ``settle`` testbench at the crossings waits for the column's layout (``cell:cds_column``, ``release:crossings``).
+     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC, and ``tests/test_column_tables.py`` does the same for the column's switches. In ``make size`` of 2026-12-22 every column switch came to 8.5 to 10 ns, and the droop to 0.10 mV differential (bound 1 mV) and 1.17 mV common mode (bound 10 mV) over 2 us. The ``settle`` testbench at the capacitor crossings waits for the column's layout (``cell:cds_column``, ``release:crossings``).
 
 Cases from the second review
 ----------------------------

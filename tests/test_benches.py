@@ -33,6 +33,9 @@ CMFB_DIRECTIONS = {"outp": "in", "outn": "in", "vocm": "in", "vbn": "in", "cmc":
 
 # Each output's load from the stand-in CMFB in phi2 (Cc and Cs), and its own supply resistor
 CMFB_LOAD = 0.2e-12
+
+# Testbenches of ota and cmfb; settle holds the column and has tests of its own in tests/test_settle.py
+OTA_BENCHES = [bench for bench in benches.BENCHES if "xcmfb" in benches.BENCHES[bench]["instances"]]
 CMFB_RDD = 120e3
 
 BENCH_PARAMETERS = {
@@ -90,7 +93,7 @@ def write_design(folder, spec_path, command):
     xschem.write_cell(json.loads((CASES / "ota_design_point.json").read_text()), folder)
     write_cmfb_views(folder, command)
     parameters = specification.bench_parameters(specification.load(spec_path))
-    for bench in benches.BENCHES:
+    for bench in OTA_BENCHES:
         benches.netlist(bench, folder, command, parameters)
     return folder
 
@@ -110,7 +113,7 @@ def decks(design_dir):
     """Body and short form of every bench."""
     folder = design_dir / "benches"
     return {bench: ((folder / f"{bench}.spice").read_text(), (folder / f"{bench}.short.spice").read_text())
-            for bench in benches.BENCHES}
+            for bench in OTA_BENCHES}
 
 
 @pytest.fixture(scope="module")
@@ -297,7 +300,7 @@ def deck_lines(text):
     return text.splitlines()
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_every_bench_has_title_instances_and_parameters(decks, bench):
     lines = deck_lines(decks[bench][0])
     count = len(BENCH_PARAMETERS[bench])
@@ -311,7 +314,7 @@ def test_every_bench_has_title_instances_and_parameters(decks, bench):
     assert lines[-1] == ".end"
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_every_bench_holds_no_condition_and_no_cell(decks, bench):
     print(f"{bench}: looking for conditions and cells in the body and the short form")
     for text in decks[bench]:
@@ -324,7 +327,7 @@ def test_every_bench_holds_no_condition_and_no_cell(decks, bench):
         assert all("m=" not in line for line in text.splitlines() if line.startswith("x"))
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_clocks_are_static(decks, bench):
     lines = deck_lines(decks[bench][0])
     found = [line.strip() for line in lines if line.startswith("Vphi")]
@@ -341,7 +344,7 @@ def test_cmfb_bench_runs_phi1_then_phi2(decks):
     assert lines.index("reset") < lines.index("meas ac pm_phi2_deg find margin_deg at=crossover_phi2_hz")
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_every_bench_prints_its_figures(decks, bench):
     text = decks[bench][0]
     print(f"{bench}: {', '.join(benches.BENCHES[bench]['figures'])}")
@@ -424,7 +427,7 @@ def test_swing_servo_sets_the_output(decks):
     assert "let gain = deriv(vod)/deriv(vid)" in text
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_short_form(decks, bench):
     body, short = decks[bench]
     points = benches.BENCHES[bench]["short_points"]
@@ -506,7 +509,7 @@ def test_check_body_rejects_in_every_bench(decks, bench, edit, words):
             benches.check_body(changed, bench)
 
 
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_check_body_accepts_every_bench(decks, bench):
     print(f"{bench}: checking the body and the short form")
     for text in decks[bench]:
@@ -667,7 +670,7 @@ def stand_in(bench):
 
 @needs_ngspice
 @pytest.mark.parametrize("form", [0, 1], ids=["body", "short"])
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_every_bench_runs_on_the_stand_ins(tmp_path, decks, bench, form):
     figures, voids = run_deck(tmp_path / "run", ideal_header(ota=stand_in(bench)), decks[bench][form])
     print(f"{bench}, {('body', 'short form')[form]}, on {stand_in(bench).name}: {figures}")
@@ -689,7 +692,7 @@ def test_offset_is_signed(tmp_path, decks, vos):
 
 @needs_ngspice
 @pytest.mark.parametrize("missing", ["ota", "cmfb"])
-@pytest.mark.parametrize("bench", list(benches.BENCHES))
+@pytest.mark.parametrize("bench", OTA_BENCHES)
 def test_missing_cell_voids_every_bench(tmp_path, decks, bench, missing):
     kept = IDEAL_CMFB if missing == "ota" else stand_in(bench)
     figures, voids = run_deck(tmp_path / "run", [".temp 27", ".param vdd=1.2", f".include {kept}"], decks[bench][1])

@@ -61,7 +61,7 @@ When you run `size` again into a design folder, it replaces the folder whole. Th
 
 `size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The testbench bodies take the load, the sampling and feedback capacitors, the reference current and both common modes from the specification as `.param` lines.
 
-The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. The column has no layout and no testbench yet. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
+The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. The column has no layout yet, so the `settle` testbench runs on its schematic. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
 
 `python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
 
@@ -126,6 +126,7 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 | `cmrr`, `psrr` | AC at 1 kHz, one run a mismatch sample, the differential gain over the gain from the input common mode or from VDD | `cmrr_db`, `psrr_db` |
 | `swing` | DC sweep of the differential output through a servo, the open-loop gain read at every point | `swing_vpp`, the range within 6 dB of mid-scale |
 | `noise` | `.noise` of both samplings through the switches and of the x1 amplify network | `vn_uv`, `cds_uv` |
+| `settle` | `cds_column`: one readout at x1 and one at x2 from an ideal stepped column source, a 0.5 V differential output step, `cmc` tied through the bench inductor | `x1_ns`, `x2_ns`, `step_x1_v`, `step_x2_v` |
 
 In every testbench `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
 
