@@ -9,11 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from mika_sizer import benches, column, ngspice
+import json
+
+from mika_sizer import benches, cmfb, column, ngspice, xschem
 from mika_sizer.xschem import XschemError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "build" / "cds_column"
+CASES = ROOT / "tests" / "cases"
+POINT = CASES / "ota_design_point.json"
+COLUMN = CASES / "column" / "column.json"
 SPEC = ROOT / "specs" / "cds_column.yaml"
 LIMITS = ROOT / "signoff" / "cds_column.limits.toml"
 FIRST_ORDER = ROOT / "tests" / "cases" / "settle" / "first_order.spice"
@@ -24,10 +28,11 @@ XDUT = "xdut " + " ".join(column.PORTS) + " cds_column"
 CLOCK_RULES = (("phi_se", "phi_s", "fall"), ("phi_seb", "phi_sb", "rise"),
                ("phi_re", "phi_r", "fall"), ("phi_reb", "phi_rb", "rise"))
 
-pytestmark = [
-    pytest.mark.skipif(not PDK_ROOT, reason="needs PDK_ROOT for the kit's xschem files"),
-    pytest.mark.skipif(not (CELL / "cds_column.sym").is_file(), reason="needs the cds_column views in build/"),
-]
+pytestmark = pytest.mark.skipif(not PDK_ROOT, reason="needs PDK_ROOT for the kit's xschem files")
+CMFB_SIZED = {"cc_pf": 0.2, "cs_pf": 0.2, "pmos_ratio": 1.5, "top_share": 0.5,
+              "widths_um": {"vocm": 3.6, "out": 3.9, "vbn": 0.3, "cmc": 0.3},
+              "resistance_kohm": {"vocm": 25.0, "out": 25.0, "vbn": 20.0, "cmc": 20.0}, "rc_ns": {},
+              "nodes_v": {"vocm": 0.54, "out": 0.55, "vbn": 0.4, "cmc": 0.41}, "errors_mv": {}}
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not SPICEINIT.is_file(),
                                    reason="needs ngspice and the kit's .spiceinit")
 
@@ -35,10 +40,10 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not SPICEI
 @pytest.fixture(scope="module")
 def body(tmp_path_factory):
     folder = tmp_path_factory.mktemp("design")
-    print(f"netlisting settle against a copy of {CELL} in {folder}")
-    for path in CELL.iterdir():
-        if path.is_file():
-            shutil.copyfile(path, folder / path.name)
+    print(f"writing the views of ota, cmfb and the column into {folder} and netlisting settle against them")
+    xschem.write_cell(json.loads(POINT.read_text()), folder)
+    xschem.write_cell(cmfb.cell(CMFB_SIZED, {}, "pytest tests/test_settle.py"), folder)
+    column.write_views(json.loads(COLUMN.read_text()), folder, folder, "pytest tests/test_settle.py")
     parameters = {"cload": "1p", "iref": "10u", "vicm": "0.65", "vocm": "{vdd/2}"}
     path = benches.netlist("settle", folder, "pytest tests/test_settle.py", parameters)
     return path.read_text()
