@@ -392,15 +392,8 @@ CAPACITOR = "cap_cmim"
 
 def load_cmfb(design_path):
     """The cmfb entry as {cell, ports, mos, capacitors} with sizes in nm; raises DesignError on anything unusable."""
-    import json
-
     path = Path(design_path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise design_point.DesignError(f"design point {path} is missing")
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise design_point.DesignError(f"design point {path} cannot be read: {error}")
+    data = design_point.read(path)
     entry = data.get("cmfb") if isinstance(data, dict) else None
     if not isinstance(entry, dict):
         raise design_point.DesignError(f"design point {path} has no 'cmfb' entry")

@@ -36,19 +36,13 @@ RAIL_CLEARANCE = 1000
 SPINE_CLEARANCE = 840
 
 
-class DesignError(Exception):
-    pass
+DesignError = design_point.DesignError
 
 
 def load(path):
     """The cmfb entry of a design point as {cell, ports, mos, capacitors}; raises DesignError on anything unusable."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"design point {path} is missing")
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise DesignError(f"design point {path} cannot be read: {error}")
+    data = design_point.read(path)
     entry = data.get("cmfb") if isinstance(data, dict) else None
     if not isinstance(entry, dict):
         raise DesignError(f"design point {path} has no 'cmfb' entry")

@@ -16,15 +16,20 @@ def nm(value):
     return round(float(value) * 1000)
 
 
-def load(path):
-    """The design point as {cell, ports, devices by name, rows}; raises DesignError on anything unusable."""
-    path = Path(path)
+def read(path):
+    """The parsed design.json at PATH; raises DesignError where it is missing or not JSON."""
     try:
-        data = json.loads(path.read_text())
+        return json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise DesignError(f"design point {path} is missing")
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise DesignError(f"design point {path} cannot be read: {error}")
+
+
+def load(path):
+    """The design point as {cell, ports, devices by name, rows}; raises DesignError on anything unusable."""
+    path = Path(path)
+    data = read(path)
     if not isinstance(data, dict):
         raise DesignError(f"design point {path} is not a JSON object")
     for key in ("cell", "ports", "devices", "rows"):
