@@ -127,15 +127,20 @@ C {lab_pin.sym} -540 470 0 1 {name=l82 sig_type=std_logic lab=cmset}
 C {lab_pin.sym} -540 530 0 1 {name=l83 sig_type=std_logic lab=cmc}
 C {code_shown.sym} 600 -120 0 0 {name=measures only_toplevel=true value="
 .control
-tran 0.1n 1600n
+* Step at most 0.5 ns. On the extracted column at tt it read 53.82 and 69.70 ns against 53.93 and
+* 69.75 ns with 0.1 ns steps (2026-12-23) and ran in a quarter of the time.
+tran 0.5n 1600n
 let vd = v(outp) - v(outn)
 let phase = v(phi_a)/v(vdd)
 
 * Start of amplify and the outputs around it
 meas tran ta_x1 when phase=0.5 rise=1
 meas tran ta_x2 when phase=0.5 rise=2
-meas tran start_x1 find vd at=$&ta_x1
-meas tran start_x2 find vd at=$&ta_x2
+* Read the held output 1 ns before the edge, which a coarse step cannot blur
+let before_x1 = ta_x1 - 1n
+let before_x2 = ta_x2 - 1n
+meas tran start_x1 find vd at=$&before_x1
+meas tran start_x2 find vd at=$&before_x2
 meas tran final_x1 avg vd from=770n to=798n
 meas tran final_x2 avg vd from=1570n to=1598n
 let step_x1_v = abs(final_x1 - start_x1)

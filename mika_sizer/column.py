@@ -39,12 +39,12 @@ GROUPS = {
     "CHN": {"plus": "halfn_top", "minus": "halfn_bottom", "role": "switched half", "side": "n"},
 }
 
-# Common-centroid order of the groups, rows top to bottom. Every unit has its twin mirrored through the centre.
+# Common-centroid order of the groups, rows top to bottom. Every unit has its twin mirrored through the centre,
+# and two rows of eight fit over the OTA, which is much wider than it is tall. Each sampling group has one unit at
+# either end of each row, so the ends of the array weigh on both sides alike.
 GROUP_ORDER = [
-    ["CSP", "CFP", "CHN", "CSN"],
-    ["CSN", "CHP", "CFN", "CSP"],
-    ["CSP", "CFN", "CHP", "CSN"],
-    ["CSN", "CHN", "CFP", "CSP"],
+    ["CSN", "CSP", "CFN", "CHN", "CHP", "CFP", "CSN", "CSP"],
+    ["CSP", "CSN", "CFP", "CHP", "CHN", "CFN", "CSP", "CSN"],
 ]
 CENTROID_TOLERANCE = 1e-9
 

@@ -75,7 +75,7 @@ def test_the_drawn_order_shares_one_centroid():
     order = column.unit_order(_spec())
     found = column.centroids(order, _groups(order))
     print("centroids", found)
-    assert set(found.values()) == {(1.5, 1.5)}
+    assert set(found.values()) == {(3.5, 0.5)}
     assert column.check_centroids(order, _groups(order)) == 0.0
 
 
@@ -88,10 +88,10 @@ def test_an_order_off_centroid_fails():
 
 
 def test_the_farthest_pair_is_named_in_both_orders():
-    # CSP1 with CFP1 moves CFP by 0.5 pitch and CSP by 0.25; CSP1 with CHN1 moves CHN by 1.0 and CSP by 0.5
+    # CSN1 with CSP1 moves each by a quarter pitch; CSN1 with CFN1 moves CFN by 1.0 and CSN by 0.5
     base = column.unit_order(_spec())
-    for (first, second), named in (((0, 1), "CFP (1.0, 1.5) and CSP (1.75, 1.5) lie 0.750"),
-                                   ((0, 2), "CHN (0.5, 1.5) and CSP (2.0, 1.5) lie 1.500")):
+    for (first, second), named in (((0, 1), "CSN (3.75, 0.5) and CSP (3.25, 0.5) lie 0.500"),
+                                   ((0, 2), "CFN (2.5, 0.5) and CSN (4.0, 0.5) lie 1.500")):
         order = [list(line) for line in base]
         order[0][first], order[0][second] = order[0][second], order[0][first]
         with pytest.raises(ValueError) as error:
@@ -105,7 +105,7 @@ def test_a_garbled_order_fails(case):
     order = column.unit_order(_spec())
     groups = _groups(order)
     if case == "ragged":
-        order[1] = order[1][:3]
+        order[1] = order[1][:7]
     elif case == "twice":
         order[1][0] = order[0][0]
     elif case == "unknown":
@@ -115,7 +115,7 @@ def test_a_garbled_order_fails(case):
     elif case == "not a list":
         order = "CSP1 CFP1"
     else:
-        order[2] = []
+        order[1] = []
     with pytest.raises(ValueError) as error:
         column.check_centroids(order, groups)
     print(case, error.value)

@@ -169,7 +169,7 @@ def test_missing_figure_fails(tmp_path, body):
 @needs_ngspice
 def test_garbled_measure_fails(tmp_path, body):
     print("stand-in whose deck measures a vector that does not exist")
-    deck = stand_in(body, settle_ns(100), settle_ns(100)).replace("find vd at=$&ta_x1", "find vdx at=$&ta_x1")
+    deck = stand_in(body, settle_ns(100), settle_ns(100)).replace("find vd at=$&before_x1", "find vdx at=$&before_x1")
     with pytest.raises(ngspice.RunError):
         run(tmp_path, deck)
 

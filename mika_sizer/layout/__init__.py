@@ -84,9 +84,19 @@ def run_script(script, design, gds):
     return output
 
 
+def has_column(design_path):
+    """True where the design point holds the column's cells beside a cmfb."""
+    try:
+        data = json.loads(Path(design_path).read_text())
+    except (OSError, UnicodeDecodeError, ValueError):
+        return False
+    return isinstance(data, dict) and "cmfb" in data and isinstance(data.get("column"), dict)
+
+
 def draw(design_dir):
-    """Draw DESIGN_DIR/layout/ota.gds, and cmfb.gds beside it where the design point holds a cmfb; returns
-    the path of ota.gds and the generators' output."""
+    """Draw DESIGN_DIR/layout/ota.gds, and cmfb.gds beside it where the design point holds a cmfb, and the
+    capacitor array and the column where it holds the column; returns the path of ota.gds and the generators'
+    output."""
     design_dir = Path(design_dir)
     design = design_dir / "design.json"
     gds = design_dir / "layout" / "ota.gds"
@@ -95,6 +105,9 @@ def draw(design_dir):
         output += "\n" + run_script("cmfb.py", design, design_dir / "layout" / "cmfb.gds")
     else:
         output += f"\nlayout: {design} has no cmfb entry, so only ota is drawn"
+    if has_column(design):
+        output += "\n" + run_script("capacitors.py", design, design_dir / "layout" / "cds_capacitors.gds")
+        output += "\n" + run_script("column.py", design, design_dir / "layout" / "cds_column.gds")
     return gds, output
 
 
@@ -105,19 +118,30 @@ def check(gds_path, design_path):
 
 
 def check_dir(design_dir):
-    """Check DESIGN_DIR/layout/ota.gds, and cmfb.gds where the design point holds a cmfb, and write
-    DESIGN_DIR/layout/check.txt; returns (failures, report)."""
-    from .checks import check_cmfb, report
+    """Check DESIGN_DIR/layout/ota.gds, cmfb.gds where the design point holds a cmfb, and the array and the
+    column where it holds the column, and write DESIGN_DIR/layout/check.txt; returns (failures, report)."""
+    from .checks import check_capacitors, check_cmfb, check_column, report
 
     design_dir = Path(design_dir)
     gds, design = design_dir / "layout" / "ota.gds", design_dir / "design.json"
     failures = check(gds, design)
+    checked, notes = [gds], ""
     if has_cmfb(design):
         cmfb = design_dir / "layout" / "cmfb.gds"
         failures += [f"cmfb: {failure}" for failure in check_cmfb(cmfb, design)]
-        text = report(failures, f"{gds} and {cmfb}", design)
+        checked.append(cmfb)
     else:
-        text = report(failures, gds, design) + f"note: {design} has no cmfb entry, so only ota is checked\n"
+        notes += f"note: {design} has no cmfb entry, so only ota is checked\n"
+    if has_column(design):
+        array, column = design_dir / "layout" / "cds_capacitors.gds", design_dir / "layout" / "cds_column.gds"
+        failures += [f"cds_capacitors: {failure}" for failure in check_capacitors(array, design)]
+        failures += [f"cds_column: {failure}" for failure in check_column(column, design)]
+        checked += [array, column]
+    elif has_cmfb(design):
+        notes += f"note: {design} has no column entry, so the array and the column are not checked\n"
+    names = " and ".join([", ".join(str(path) for path in checked[:-1]), str(checked[-1])] if len(checked) > 1
+                         else [str(checked[0])])
+    text = report(failures, names, design) + notes
     if design_dir.is_dir():
         (design_dir / "layout").mkdir(exist_ok=True)
         partial = design_dir / "layout" / "check.txt.partial"

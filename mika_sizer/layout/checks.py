@@ -470,3 +470,136 @@ def check_inventory(point, transistors, mims):
     for width, height in plates:
         failures.append(f"the layout holds an unlisted MIM plate of {width / 1000:g} x {height / 1000:g} um")
     return failures
+
+
+# Capacitor array and column
+
+TOP_CONDUCTORS = {"Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+TOP_CUTS = [(("Metal5",), (125, 0), "TopMetal1"), (("TopMetal1",), (133, 0), "TopMetal2")]
+
+
+def load_array(design_path):
+    """The cds_capacitors entry as {cell, ports, groups: {group: (top net, bottom net, count)}}."""
+    path = Path(design_path)
+    data = design_point.read(path)
+    column = data.get("column") if isinstance(data, dict) else None
+    entry = column.get("cds_capacitors") if isinstance(column, dict) else None
+    if not isinstance(entry, dict):
+        raise design_point.DesignError(f"design point {path} has no column entry for cds_capacitors")
+    groups = {}
+    try:
+        cell, ports = str(entry["cell"]), [str(port) for port in entry["ports"]]
+        for device in entry["devices"]:
+            if device["model"] != CAPACITOR:
+                raise ValueError(f"device {device['name']} has model {device['model']}")
+            group, nets = str(device["group"]), (str(device["plus"]), str(device["minus"]))
+            if groups.setdefault(group, [nets, 0])[0] != nets:
+                raise ValueError(f"the units of group {group} differ in their nets")
+            groups[group][1] += 1
+    except (KeyError, TypeError, ValueError) as error:
+        raise design_point.DesignError(f"design point {path}: the cds_capacitors entry is garbled ({error})")
+    return {"cell": cell, "ports": ports, "groups": {name: (*nets, count) for name, (nets, count) in groups.items()}}
+
+
+def array_units(layout, cell):
+    """(top net name, bottom net name, MIM box) of every unit of a capacitor array cell, from its plates' labels."""
+    cell.flatten(True)
+    conductors = {name: db.Region(cell.begin_shapes_rec(layout.layer(*number))) for name, number in TOP_CONDUCTORS.items()}
+    cuts = [(lowers, db.Region(cell.begin_shapes_rec(layout.layer(*number))), upper) for lowers, number, upper in TOP_CUTS]
+    tracer = Tracer(conductors, cuts)
+    names = {}
+    for metal in TOP_CONDUCTORS:
+        for purpose in (PIN_PURPOSE, TEXT_PURPOSE):
+            layer = layout.find_layer(TOP_CONDUCTORS[metal][0], purpose)
+            if layer is None:
+                continue
+            for text in cell.shapes(layer).each(db.Shapes.STexts):
+                disp = text.text.trans.disp
+                net = tracer.net_at(metal, db.Point(disp.x, disp.y))
+                if net is not None:
+                    names.setdefault(net, set()).add(text.text_string)
+    units = []
+    for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged().each():
+        box = polygon.bbox()
+        top, bottom = tracer.net_at("TopMetal1", box.center()), tracer.net_at("Metal5", box.center())
+        units.append(tuple("/".join(sorted(names.get(net, ()))) or "an unlabelled net" for net in (top, bottom)) + (box,))
+    return units
+
+
+def check_array(layout, cell, point):
+    """Failures of a drawn capacitor array: units that match no group, counts, and groups off the shared centroid."""
+    failures = []
+    by_nets = {(top, bottom): group for group, (top, bottom, _) in point["groups"].items()}
+    drawn = {group: [] for group in point["groups"]}
+    for top, bottom, box in array_units(layout, cell):
+        group = by_nets.get((top, bottom))
+        if group is None:
+            failures.append(f"the unit at ({box.left / 1000:.2f}, {box.bottom / 1000:.2f}) um joins {top} and {bottom}, "
+                            "as no group of the design point does")
+            continue
+        drawn[group].append((box.center().x, box.center().y, box.area()))
+    for group, (_, _, count) in point["groups"].items():
+        if len(drawn[group]) != count:
+            failures.append(f"group {group} has {len(drawn[group])} units drawn, not {count}")
+    if failures:
+        return failures
+
+    # Compare each group with its twin of the other side, then the sampling units with the feedback units
+    for group in sorted(drawn):
+        twin = group[:-1] + "N"
+        if group.endswith("P") and twin in drawn:
+            failures += compare_halves(f"capacitor array {group} and {twin}", {group: drawn[group], twin: drawn[twin]})
+    for side in ("P", "N"):
+        sampling = [unit for group, units in drawn.items() if group == f"CS{side}" for unit in units]
+        feedback = [unit for group, units in drawn.items() if group in (f"CF{side}", f"CH{side}") for unit in units]
+        if sampling and feedback:
+            failures += compare_halves(f"capacitor array side {side.lower()}", {"sampling": sampling, "feedback": feedback})
+    return failures
+
+
+def check_capacitors(gds_path, design_path, cell_name=None):
+    """Failures of the cds_capacitors cell, alone or inside another GDS; an empty list is a pass."""
+    try:
+        point = load_array(design_path)
+    except design_point.DesignError as error:
+        return [str(error)]
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        return [f"GDS {gds_path} is missing"]
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        return [f"GDS {gds_path} cannot be read: {str(error).splitlines()[0]}"]
+    cell = layout.cell(point["cell"])
+    if cell is None:
+        return [f"GDS {gds_path} has no cell {point['cell']}"]
+    return check_array(layout, cell, point)
+
+
+def load_column(design_path):
+    path = Path(design_path)
+    data = design_point.read(path)
+    column = data.get("column") if isinstance(data, dict) else None
+    entry = column.get("cds_column") if isinstance(column, dict) else None
+    try:
+        return {"cell": str(entry["cell"]), "ports": [str(port) for port in entry["ports"]]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise design_point.DesignError(f"design point {path} has no readable cds_column entry ({error!r})")
+
+
+def check_column(gds_path, design_path):
+    """Failures of the column: its ports labelled, one ring of substrate taps around everything, and the array."""
+    try:
+        point = load_column(design_path)
+    except design_point.DesignError as error:
+        return [str(error)]
+    extracted = read_cell(gds_path, point["cell"])
+    if isinstance(extracted, str):
+        return [extracted]
+    failures = [f"no label {port} on metal in cell {point['cell']}" for port in point["ports"]
+                if not extracted.label_net(port)]
+    rails = {KIND[model]: extracted.label_net(rail) for model, rail in design_point.RAILS.items()}
+    failures += [failure for failure in check_rings(extracted, rails) if failure.startswith("ptap1")]
+    failures += [f"array: {failure}" for failure in check_capacitors(gds_path, design_path)]
+    return failures

@@ -37,7 +37,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | --- | --- | --- |
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
 | `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
-| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds` and the layout check report `layout/check.txt` |
+| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds` and the layout check report `layout/check.txt` |
 | `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
 | `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
 
@@ -52,7 +52,7 @@ A design folder holds what mika-sizer writes there, and nothing else:
 | entry | written by |
 | --- | --- |
 | `.mika-sizer`, `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column` (`CELL.sch`, `CELL.sym`, `CELL.spice`), `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for every testbench, `cace/` | `mika-sizer size` |
-| `layout/ota.gds`, `layout/cmfb.gds`, `layout/check.txt` | `mika-sizer layout` |
+| `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
 | `verify/` | `mika-sizer verify` |
 | `views/` | the committed views, not built yet |
@@ -61,11 +61,26 @@ When you run `size` again into a design folder, it replaces the folder whole. Th
 
 `size` predicts every figure from the devices as written, each solved from `ibias` at every corner of the specification, the crossings ss_cold and ff_hot included, and holds every target at its worst corner: gain, unity-gain frequency with the CMFB load, offset, supply current, feedback factor, the poles against the x1 crossover, and `cmc - vbn` within 15 mV. Where no design meets them it exits with one line that names the target which blocks and the best figure reached. The testbench bodies take the load, the sampling and feedback capacitors, the reference current and both common modes from the specification as `.param` lines.
 
-The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. The column has no layout yet, so the `settle` testbench runs on its schematic. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
+The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
 
 `python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
 
 `lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at every corner, the folding pole from the x1 crossover, then the bias network, whose mirrors share their references' finger widths. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
+
+## Layout
+
+`mika-sizer layout` draws the four cells with the kit's PCells and checks them.
+
+| cell | drawing |
+| --- | --- |
+| `ota` | rows of devices with a dummy at each end, the input pair common-centroid, a ring of substrate taps and an n-well ring around the PMOS devices |
+| `cmfb` | one line of NMOS and one of PMOS switches under a 2 by 2 array of Cc and Cs, each pair on a diagonal |
+| `cds_capacitors` | two rows of eight 0.25 pF cap_cmim units, every group sharing one centroid, each plate led up on TopMetal1 to a Metal5 bus of its net |
+| `cds_column` | `ota` at the bottom with the array stacked over it, a routing channel over the OTA, the CDS switches and `cmfb` above the channel, and one ring of substrate taps around all of it |
+
+The array sits between Metal5 and TopMetal2, so it covers the OTA, whose wiring stays on Metal1 to Metal4. The lower unit of each column climbs over the upper one on TopMetal2 and beside it on Metal5. The channel holds a Metal3 track for every net that two blocks share, and Metal4 verticals that come up from the OTA's pins and the array's buses and down from the switches and the CMFB, each at its own place. Every port of the column, and `vbn` for the testbenches' probes, is labelled on Metal4 in the top cell.
+
+The layout check (`layout/check.txt`) fails on a missing dummy, a missing or broken ring and a matched group off its shared centroid in `ota`, on a missing label, ring or device in `cmfb`, on a unit of the array whose plates reach nets of no group, a group short of a unit, or twin groups (CSP and CSN, CFP and CFN, CHP and CHN, and on each side the sampling units against the feedback units) whose centroids lie more than 0.1 um apart, and on a missing port label or a missing ring in `cds_column`. It judges the array in `cds_capacitors.gds` and again inside `cds_column.gds`, from the drawn plates and their labelled buses alone.
 
 ## Verification
 
@@ -115,7 +130,7 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 
 ## Sign-off
 
-`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota` and `cmfb`, both laid out and extracted with R and C, the short forms of the testbenches, and the planted faults in `tests/faults/`. Every row is judged on the extracted netlists of both cells.
+`signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota`, `cmfb`, `cds_capacitors` and `cds_column`, all laid out and extracted with R and C, the short forms of the testbenches, and the planted faults in `tests/faults/`. Every row is judged on the extracted netlists.
 
 | testbench | method | prints |
 | --- | --- | --- |
@@ -127,8 +142,9 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 | `swing` | DC sweep of the differential output through a servo, the open-loop gain read at every point | `swing_vpp`, the range within 6 dB of mid-scale |
 | `noise` | `.noise` of both samplings through the switches and of the x1 amplify network | `vn_uv`, `cds_uv` |
 | `settle` | `cds_column`: one readout at x1 and one at x2 from an ideal stepped column source, a 0.5 V differential output step, `cmc` tied through the bench inductor | `x1_ns`, `x2_ns`, `step_x1_v`, `step_x2_v` |
+| `cds` | `cds_column` fed by a 3T pixel of sg13_lv devices: 10 readouts at x1 and then 4 at x2 from power-up, `cmc` left open, gains taken against the column where each early clock falls | `gain_x1`, `gain_x2`, `readout_mv`, `vocm_drift_mv`, `idd_ua`, `col_signal_v`, `col_reset_v` |
 
-In every testbench `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
+In every testbench but `cds`, `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. The `cds` testbench leaves `cmc` open and starts it at `vocm` with an `.ic` (no `uic`, so that the operating point also sets the extracted pieces of the net), and its readouts show the output common mode settling from power-up. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
 
 Every path, fault build and check command of the configuration takes the design folder from the entry `design` of `[vars]`, which is `build/cds_column` unless the run sets it. To sign off another design folder, size and lay it out, then run `signoff` on it:
 
@@ -158,7 +174,7 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 | folder | contents |
 | --- | --- |
 | `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify` |
-| `mika_sizer/layout/` | KLayout scripts that draw `ota` and `cmfb`, and the layout check |
+| `mika_sizer/layout/` | KLayout scripts that draw `ota`, `cmfb`, `cds_capacitors` and `cds_column`, and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
