@@ -71,6 +71,8 @@ test:
 	  begin=$$(date +%s); \
 	  signoff run signoff/cds_column.toml -D design=$(DESIGN) || status=1; \
 	  echo "signoff run: $$(( $$(date +%s) - begin )) s"; \
+	  echo "== wall times of the testbench runs in signoff run"; \
+	  $(PYTHON) -m mika_sizer.walltimes build/signoff/cds_column/spec || status=1; \
 	fi; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "make test: $$(( $$(date +%s) - start )) s in all, exit $$status"; \

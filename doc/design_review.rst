@@ -65,8 +65,8 @@ The plan of the column stage was read against its requirements and the locked sp
      - area against the MIM
      - The four 1 pF capacitors need 3200 to 4300 um2 of MIM before the OTA is counted.
      - minor
-     - The capacitor array is stacked over the OTA between Metal5 and TopMetal1. The ``ota`` layout routes on Metal1 to Metal4 only, so Metal5 stays free.
-     - No test yet (``cell:cds_column``).
+     - The capacitor array is two rows of eight 0.25 pF units stacked over the OTA between Metal5 and TopMetal2, since the ``ota`` layout routes on Metal1 to Metal4 only. Each plate is led up to a Metal5 bus over the routing channel. The buses of the top plates are kept 3 um from those of the bottom plates, because the first drawing, with all ten buses 1 um apart, coupled each summing node to its neighbouring bus by about 20 fF and took the extracted gain at x1 to 0.970.
+     - ``signoff run --only drc,lvs,pex`` on the bundled design is clean for all four cells (2026-12-23). The column is 13690 um2 against the 6000 um2 stretch row, because the tier of switches and ``cmfb`` over the channel adds about 148 x 31 um (``stretch:area``). ``tests/test_layout_column.py`` holds the array's centroid against a hand calculation from the unit pitch and plants orders off the centroid, which the layout check must catch. The ``settle`` testbench on the extracted column at tt gave a final output of 0.4848 V for a 0.5 V readout with the first bus order and 0.5003 V with the second (2026-12-23).
    * - 10
      - views written after the run that checks them
      - A LEF written after the run fails ``rebuilt`` and ``lef`` every time, and a project row keyed under the configuration's name stops the run.

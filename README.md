@@ -167,13 +167,15 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 | `report.json` | the verdict, the main figures under `figures` (for example `spec.unity_gain_frequency` in MHz and `spec.supply_current` in uA, each the worst over the corners) and every check with its items |
 | `spec/ac/CORNER/` | the testbench deck and the ngspice log of each corner |
 
+`make test` prints the wall time of every testbench after the run (`python3 -m mika_sizer.walltimes build/signoff/cds_column/spec`), from the times at which each run's deck and log were written: the count of runs, the longest with its corner or sample, and their sum.
+
 `signoff run signoff/cds_column.toml -v` (or `mika-sizer signoff build/cds_column -v`) also prints every passed item with its worst value and corner, and ends with a `figures:` line.
 
 ## Folders
 
 | folder | contents |
 | --- | --- |
-| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify` |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify`, `walltimes` |
 | `mika_sizer/layout/` | KLayout scripts that draw `ota`, `cmfb`, `cds_capacitors` and `cds_column`, and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
