@@ -79,6 +79,13 @@ BENCHES = {
         "parameters": ("cload", "iref", "vicm", "vocm"),
         "short_points": None,
     },
+    "cds": {
+        "title": "* cds bench of cds_column: whole readouts of a 3T pixel at x1 and at x2 from power-up",
+        "instances": {"xdut": ("cds_column", " ".join(column.PORTS))},
+        "figures": ("gain_x1", "gain_x2", "readout_mv", "vocm_drift_mv", "idd_ua", "col_signal_v", "col_reset_v"),
+        "parameters": ("cload", "iref", "vicm", "vocm"),
+        "short_points": None,
+    },
 }
 STAGE_PARAMETERS = tuple(dict.fromkeys(name for bench in BENCHES.values() for name in bench["parameters"]))
 AC_POINTS = re.compile(r"(?im)^(\s*(?:ac|noise\s+\S+\s+\S+)\s+dec\s+)(\d+)(?=\s)")

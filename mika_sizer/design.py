@@ -11,7 +11,7 @@ from pathlib import Path
 from mika_sizer import benches, cace, cmfb, column, sizing, specification, xschem
 from mika_sizer.layout import MARKER, folder_kind
 
-BENCHES = ("ac", "loop", "cmfb", "offset", "cmrr", "psrr", "swing", "noise", "settle")
+BENCHES = ("ac", "loop", "cmfb", "offset", "cmrr", "psrr", "swing", "noise", "settle", "cds")
 CMFB_PASSES = 3
 
 # What a design folder may hold: the files of size, and the folders that later commands write into it
