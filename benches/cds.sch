@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {cds bench of cds_column} -820 -660 0 0 0.6 0.6 {}
-T {Readouts of a 3T pixel through the column stage, 10 at x1 and then 4 at x2, each 800 ns long: stage reset to 100 ns, signal sample from 102 to 250 ns, pixel reset from 254 to 300 ns, reset sample from 302 to 450 ns and amplify from 456 ns. The photocurrent flows from 10 to 91 ns, while the stage is in reset, so the column line is still during both samples, and the pixel is held in reset through the first readout. cmc is left open and starts at vocm, the level of an uncharged Cc with the outputs held, so the output common mode settles from power-up over the readouts. cload, iref, vicm and vocm are deck parameters set from the specification.} -820 -620 0 0 0.3 0.3 {}
+T {Readouts of a 3T pixel through the column stage, 10 at x1 and then 4 at x2, each 800 ns long: stage reset to 100 ns, signal sample from 102 to 250 ns, pixel reset from 254 to 300 ns, reset sample from 302 to 450 ns and amplify from 456 ns. The photocurrent flows from 10 to 91 ns, while the stage is in reset, so the column line is still during both samples, and the pixel is held in reset through the first readout. It is 35 nA in odd readouts and 70 nA in even ones, so each gain is read as the slope between the last two readouts at that gain, and an offset of the stage does not enter it. cmc is left open and starts at vocm, the level of an uncharged Cc with the outputs held, so the output common mode settles from power-up over the readouts. cload, iref, vicm and vocm are deck parameters set from the specification.} -820 -620 0 0 0.3 0.3 {}
 T {supplies, reference and common modes} -820 -500 0 0 0.4 0.4 {}
 C {vsource.sym} -780 -420 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -780 -450 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -141,61 +141,77 @@ C {lab_pin.sym} -100 500 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {capa.sym} 40 500 0 0 {name=Cphotodiode value=10f}
 C {lab_pin.sym} 40 470 0 1 {name=l94 sig_type=std_logic lab=photodiode}
 C {lab_pin.sym} 40 530 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {isource.sym} 200 500 0 0 {name=Iphoto value="pulse(0 70n 10n 1n 1n 80n 800n)"}
+C {isource.sym} 200 500 0 0 {name=Iphoto value="pulse(0 35n 10n 1n 1n 80n 800n)"}
 C {lab_pin.sym} 200 470 0 1 {name=l96 sig_type=std_logic lab=photodiode}
 C {lab_pin.sym} 200 530 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {isource.sym} 520 500 0 0 {name=Iphoto_even value="pulse(0 35n 810n 1n 1n 80n 1600n)"}
+C {lab_pin.sym} 520 470 0 1 {name=l100 sig_type=std_logic lab=photodiode}
+C {lab_pin.sym} 520 530 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {isource.sym} 360 500 0 0 {name=Icolumn value=5u}
 C {lab_pin.sym} 360 470 0 1 {name=l98 sig_type=std_logic lab=col}
 C {lab_pin.sym} 360 530 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {code_shown.sym} 600 -120 0 0 {name=measures only_toplevel=true value="
 .ic v(cmc)=\{vocm\}
 .control
-tran 0.1n 11200n
+* Step at most 1 ns. On the extracted column at tt a step of 0.5 ns moved no figure by more than 0.2 %
+* (2026-12-23), and a transient of 11.2 us at 0.1 ns takes too long there.
+tran 1n 11200n
 let vd = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2 - v(vocm)
 let early_s = v(phi_se)/v(vdd)
 let early_r = v(phi_re)/v(vdd)
-let hold = v(phi1)/v(vdd)
 
 * Read the column where each side's early clock starts to fall, since the summing-node switch freezes the sample
 * there and the edges that follow kick the column line by a few mV
+meas tran ts_low_x1 when early_s=0.99 fall=9
+meas tran tr_low_x1 when early_r=0.99 fall=9
 meas tran ts_x1 when early_s=0.99 fall=10
 meas tran tr_x1 when early_r=0.99 fall=10
+meas tran ts_low_x2 when early_s=0.99 fall=13
+meas tran tr_low_x2 when early_r=0.99 fall=13
 meas tran ts_x2 when early_s=0.99 fall=14
 meas tran tr_x2 when early_r=0.99 fall=14
+meas tran signal_low_x1 find v(col) at=$&ts_low_x1
+meas tran reset_low_x1 find v(col) at=$&tr_low_x1
 meas tran col_signal_v find v(col) at=$&ts_x1
 meas tran col_reset_v find v(col) at=$&tr_x1
+meas tran signal_low_x2 find v(col) at=$&ts_low_x2
+meas tran reset_low_x2 find v(col) at=$&tr_low_x2
 meas tran signal_x2 find v(col) at=$&ts_x2
 meas tran reset_x2 find v(col) at=$&tr_x2
 
-* Take each readout's change from the outputs as the output switches open
-meas tran th_x1 when hold=0.5 fall=10
-meas tran th_x2 when hold=0.5 fall=14
-meas tran start_x1 find vd at=$&th_x1
-meas tran start_x2 find vd at=$&th_x2
-
-* Outputs at the end of amplify and supply current over the last readout
+* Outputs at the end of amplify of readouts 9, 10, 13 and 14, and supply current over the last readout
+meas tran final_low_x1 avg vd from=7170n to=7198n
 meas tran final_x1 avg vd from=7970n to=7998n
+meas tran final_low_x2 avg vd from=10370n to=10398n
 meas tran final_x2 avg vd from=11170n to=11198n
 meas tran cm_end avg vcm from=11170n to=11198n
 meas tran supply avg i(vsupply) from=10400n to=11200n
+
+* Take each gain as the slope between a readout of 35 nA and one of 70 nA
+let input_low_x1 = reset_low_x1 - signal_low_x1
 let input_x1 = col_reset_v - col_signal_v
+let input_low_x2 = reset_low_x2 - signal_low_x2
 let input_x2 = reset_x2 - signal_x2
-let gain_x1 = (final_x1 - start_x1)/input_x1
-let gain_x2 = (final_x2 - start_x2)/input_x2
+let step_x1 = input_x1 - input_low_x1
+let step_x2 = input_x2 - input_low_x2
 let readout_mv = final_x1*1e3
 let vocm_drift_mv = abs(cm_end)*1e3
 let idd_ua = -supply*1e6
 
-* A readout whose two samples lie within 20 mV has no gain to read
-if abs(input_x1) < 0.02
+* Two readouts whose inputs lie within 20 mV have no slope to read
+if abs(step_x1) < 0.02
   echo gain_x1 = no_signal
 else
+  let gain_x1 = (final_x1 - final_low_x1)/step_x1
+  let offset_x1_mv = (final_x1 - gain_x1*input_x1)*1e3
   print gain_x1
+  print offset_x1_mv
 end
-if abs(input_x2) < 0.02
+if abs(step_x2) < 0.02
   echo gain_x2 = no_signal
 else
+  let gain_x2 = (final_x2 - final_low_x2)/step_x2
   print gain_x2
 end
 print readout_mv

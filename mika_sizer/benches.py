@@ -82,7 +82,8 @@ BENCHES = {
     "cds": {
         "title": "* cds bench of cds_column: whole readouts of a 3T pixel at x1 and at x2 from power-up",
         "instances": {"xdut": ("cds_column", " ".join(column.PORTS))},
-        "figures": ("gain_x1", "gain_x2", "readout_mv", "vocm_drift_mv", "idd_ua", "col_signal_v", "col_reset_v"),
+        "figures": ("gain_x1", "gain_x2", "readout_mv", "vocm_drift_mv", "idd_ua", "col_signal_v", "col_reset_v",
+                    "offset_x1_mv"),
         "parameters": ("cload", "iref", "vicm", "vocm"),
         "short_points": None,
     },

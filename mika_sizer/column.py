@@ -56,11 +56,17 @@ SIDES = {
     "n": {"sum": "sumn", "bottom": "botn", "feedback": "outp", "output": "outn", "early": "phi_re",
           "sample": "phi_r", "top": "halfn_top", "half": "halfn_bottom"},
 }
+#
+# The summing-node and output switches get a quarter of the RC. While the outputs are held, the open-loop OTA
+# drives them through the output switches, and through Cf that gain multiplies the summing node's load, so a
+# kick of the bottom plate when sampling starts recovers far slower than either RC. What is left of it when the
+# summing node opens is held on Cf and scales with the signal. With both at the full 10 ns the cds testbench on
+# the schematics at ss_cold read gain_x1 as 0.920, and with both four times as wide as 0.995 (2026-12-23).
 SWITCHES = {
-    "summing": {"ends": ("sum", "vicm"), "clock": "early", "node": "vicm", "load": "summing"},
+    "summing": {"ends": ("sum", "vicm"), "clock": "early", "node": "vicm", "load": "summing", "rc_share": 0.25},
     "sample": {"ends": ("col", "bottom"), "clock": "sample", "node": "column", "load": "sampling"},
     "clear": {"ends": ("bottom", "vicm"), "clock": "phi_rst", "node": "vicm", "load": "sampling"},
-    "output": {"ends": ("output", "vocm"), "clock": "phi1", "node": "vocm", "load": "output"},
+    "output": {"ends": ("output", "vocm"), "clock": "phi1", "node": "vocm", "load": "output", "rc_share": 0.25},
     "half_top": {"ends": ("sum", "top"), "clock": "gain2b", "node": "vicm", "load": "half"},
     "half_bottom": {"ends": ("feedback", "half"), "clock": "gain2b", "node": "swing", "load": "half"},
     "park_top": {"ends": ("top", "vicm"), "clock": "gain2", "node": "vicm", "load": "half"},
@@ -312,10 +318,10 @@ def size_switches(spec, design, gates, measure=None):
     corner = spec.corner(SIZING_CORNER)
     nodes = node_voltages(spec, corner)
     loads = loads_pf(spec, design)
-    rc = spec.targets["switch_rc_ns"] * 1e-9
+    rc = {role: spec.targets["switch_rc_ns"] * 1e-9 * entry.get("rc_share", 1.0) for role, entry in SWITCHES.items()}
     chosen = {}
     for role, entry in SWITCHES.items():
-        resistance = rc / (loads[entry["load"]] * 1e-12)
+        resistance = rc[role] / (loads[entry["load"]] * 1e-12)
         best = None
         for ratio in cmfb.PMOS_RATIOS:
             try:
@@ -348,7 +354,7 @@ def size_switches(spec, design, gates, measure=None):
                                   "number")
             for (role, _), value in zip(cases, found):
                 ohms.setdefault(role, []).append(value)
-        missed = {role: max(values) * loads[SWITCHES[role]["load"]] * 1e-12 / rc for role, values in ohms.items()}
+        missed = {role: max(values) * loads[SWITCHES[role]["load"]] * 1e-12 / rc[role] for role, values in ohms.items()}
         missed = {role: factor for role, factor in missed.items() if factor > 1 + 1e-9}
         if not missed or measure is None:
             break
@@ -372,9 +378,10 @@ def size_switches(spec, design, gates, measure=None):
             "nmos_fingers": fingers(gate["nmos_um"]), "pmos_fingers": fingers(gate["pmos_um"]),
             "node_v": worst, "nodes_v": levels, "resistance_kohm": ohm / 1e3,
             "load_pf": loads[entry["load"]], "rc_ns": ohm * capacitance * 1e9,
+            "rc_target_ns": rc[role] * 1e9,
             "reason": f"{ohm / 1e3:.2f} kOhm in {source}, at {corner.name} passing {worst:.3f} V, the worst "
                       f"of {len(levels)} levels, times {loads[entry['load']]:.3f} pF of "
-                      f"{LOAD_REASONS[entry['load']]}",
+                      f"{LOAD_REASONS[entry['load']]}, within {rc[role] * 1e9:.3g} ns",
         }
     return sized
 
@@ -430,7 +437,8 @@ class ColumnGates(cmfb.SimulatedGates):
     1.2 uA).
     """
 
-    WIDTHS_UM = cmfb.SimulatedGates.WIDTHS_UM + (12.0, 16.0, 24.0, 32.0, 40.0)
+    WIDTHS_UM = cmfb.SimulatedGates.WIDTHS_UM + (12.0, 16.0, 24.0, 32.0, 40.0, 64.0, 96.0, 128.0)
+    WIDEST_UM = 128.0
 
     def deck(self, keys):
         corner = self.corner
@@ -601,8 +609,9 @@ def column_cell(sized, droops, command=""):
         "hold_reason": "The signal sample is held through the pixel's reset, the reset sample and amplify, taken as "
                        f"{HOLD_NS / 1e3:g} us of a row.",
         "switch_reason": "Each switch is sized at ss_cold at the worst level it passes, so that its resistance "
-                         "times the capacitance it charges stays within switch_rc_ns, and its resistance is "
-                         "measured in ngspice on the gate as drawn.",
+                         "times the capacitance it charges stays within switch_rc_ns, a quarter of it for the "
+                         "summing-node and output switches, and its resistance is measured in ngspice on the gate "
+                         "as drawn.",
         "half_reason": "Both plates of the switched half of Cf have a switch to their net and one to a fixed level "
                        "(top plate to vicm, bottom plate to vocm). At x2 the parked half then leaves the summing "
                        "node, so the feedback factor is Cf/2 over Cs, Cf/2 and the OTA's input, and the offset "

@@ -66,10 +66,10 @@ def holds(figure, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def stand_in(body, corner, gain_x1=1.0, gain_x2=2.0, drift=0.0, early=(0.7, 1.6, 0.1), idd=150e-6):
+def stand_in(body, corner, gain_x1=1.0, gain_x2=2.0, drift=0.0, early=(0.7, 1.6, 0.1), idd=150e-6, offset=0.0):
     """The bench with the ideal stand-in in place of the column stage's netlist."""
     values = {"gain_x1": gain_x1, "gain_x2": gain_x2, "drift": drift, "gain_early_x1": early[0],
-              "gain_early_x2": early[1], "drift_early": early[2], "idd": idd}
+              "gain_early_x2": early[1], "drift_early": early[2], "idd": idd, "offset": offset}
     title, rest = body.split("\n", 1)
     text = f"{title}\n.param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()) + "\n" + rest
     return verify.deck(text, corner, corner.section, 11, [STAND_IN])
@@ -241,10 +241,21 @@ def test_readout_and_supply_current(tmp_path, body, typical):
 
 
 @needs_ngspice
+@pytest.mark.parametrize("offset", [0.005, -0.005])
+def test_an_offset_leaves_the_gains(tmp_path, body, typical, offset):
+    # A single readout would read 1.0 + 5 mV / 176 mV, about 1.03, past the row
+    print(f"stand-in of gain 1 and 2 with an offset of {offset * 1e3:+g} mV at the output")
+    found = run(tmp_path, stand_in(body, typical, offset=offset))
+    assert found["gain_x1"] == pytest.approx(1.0, rel=1e-5)
+    assert found["gain_x2"] == pytest.approx(2.0, rel=1e-5)
+    assert found["offset_x1_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+
+
+@needs_ngspice
 def test_readout_without_signal_fails(tmp_path, body, typical):
-    print("stand-in with no photocurrent, so that both samples sit at the reset level")
-    deck = stand_in(body, typical).replace("Iphoto photodiode vss pulse(0 70n ", "Iphoto photodiode vss pulse(0 0 ")
-    assert deck.count("pulse(0 0 10n") == 1
+    print("stand-in with the same photocurrent in every readout, so that the two readouts of a gain give no slope")
+    deck = stand_in(body, typical).replace("Iphoto_even photodiode vss pulse(0 35n ", "Iphoto_even photodiode vss pulse(0 0 ")
+    assert deck.count("pulse(0 0 810n") == 1
     with pytest.raises(ngspice.RunError, match="gain_x1 is garbled"):
         run(tmp_path, deck)
 
@@ -252,7 +263,7 @@ def test_readout_without_signal_fails(tmp_path, body, typical):
 @needs_ngspice
 def test_failed_measure_voids_the_run(tmp_path, body, typical):
     print("stand-in run cut to 13 readouts, so the measures of the last x2 readout fail")
-    deck = stand_in(body, typical).replace("tran 0.1n 11200n", "tran 0.1n 10400n")
+    deck = stand_in(body, typical).replace("tran 1n 11200n", "tran 1n 10400n")
     with pytest.raises(ngspice.RunError, match="measure +ts_x2"):
         run(tmp_path, deck)
 

@@ -151,16 +151,24 @@ def test_every_switch_meets_its_rc_and_one_step_narrower_does_not():
     spec = _spec()
     gates = Gates(_flat, _flat, _nodes(spec))
     sized = column.size_switches(spec, DESIGN, gates)
-    target = spec.targets["switch_rc_ns"]
     for role, entry in sized.items():
+        target = spec.targets["switch_rc_ns"] * column.SWITCHES[role].get("rc_share", 1.0)
+        assert entry["rc_target_ns"] == pytest.approx(target)
         # The next drawable width down takes 10 nm off every finger
         step = 0.01 * entry["nmos_fingers"]
         narrower = 1.0 / gates.conductance(entry["node_v"], entry["nmos_um"] - step, entry["pmos_ratio"])
-        print(f"{role}: {entry['nmos_um']} um, {entry['rc_ns']:.3f} ns, one step narrower "
+        print(f"{role}: {entry['nmos_um']} um, {entry['rc_ns']:.3f} ns against {target:g} ns, one step narrower "
               f"{narrower * entry['load_pf'] * 1e-3:.3f} ns")
         assert entry["rc_ns"] <= target * (1 + 1e-9)
         if entry["nmos_um"] > cmfb.LEAST_WIDTH_UM:
             assert narrower * entry["load_pf"] * 1e-12 > target * 1e-9
+
+
+def test_summing_and_output_switches_take_a_quarter_of_the_rc():
+    shares = {role: entry.get("rc_share", 1.0) for role, entry in column.SWITCHES.items()}
+    print(shares)
+    assert shares == {"summing": 0.25, "sample": 1.0, "clear": 1.0, "output": 0.25, "half_top": 1.0,
+                      "half_bottom": 1.0, "park_top": 1.0, "park_bottom": 1.0, "join": 1.0}
 
 
 def test_loads_by_hand():

@@ -58,7 +58,7 @@ def test_switch_resistance_against_ngspice(role, spec, built, tmp_path):
           f"{entry['resistance_kohm']:.2f} kOhm in the design point, {simulated:.2f} kOhm in ngspice, "
           f"{rc_ns:.2f} ns on {entry['load_pf']:.3f} pF")
     assert simulated == pytest.approx(entry["resistance_kohm"], rel=TOLERANCE)
-    assert rc_ns <= spec.targets["switch_rc_ns"] * (1 + TOLERANCE)
+    assert rc_ns <= spec.targets["switch_rc_ns"] * column.SWITCHES[role].get("rc_share", 1.0) * (1 + TOLERANCE)
 
 
 def test_hold_droop_within_its_bounds(built):

@@ -142,9 +142,9 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 | `swing` | DC sweep of the differential output through a servo, the open-loop gain read at every point | `swing_vpp`, the range within 6 dB of mid-scale |
 | `noise` | `.noise` of both samplings through the switches and of the x1 amplify network | `vn_uv`, `cds_uv` |
 | `settle` | `cds_column`: one readout at x1 and one at x2 from an ideal stepped column source, a 0.5 V differential output step, `cmc` tied through the bench inductor | `x1_ns`, `x2_ns`, `step_x1_v`, `step_x2_v` |
-| `cds` | `cds_column` fed by a 3T pixel of sg13_lv devices: 10 readouts at x1 and then 4 at x2 from power-up, `cmc` left open, gains taken against the column where each early clock falls | `gain_x1`, `gain_x2`, `readout_mv`, `vocm_drift_mv`, `idd_ua`, `col_signal_v`, `col_reset_v` |
+| `cds` | `cds_column` fed by a 3T pixel of sg13_lv devices: 10 readouts at x1 and then 4 at x2 from power-up, `cmc` left open, 35 nA of photocurrent in odd readouts and 70 nA in even ones, each gain the slope of the output between the last two readouts at that gain against the column where each early clock falls | `gain_x1`, `gain_x2`, `offset_x1_mv`, `readout_mv`, `vocm_drift_mv`, `idd_ua`, `col_signal_v`, `col_reset_v` |
 
-In every testbench but `cds`, `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. The `cds` testbench leaves `cmc` open and starts it at `vocm` with an `.ic` (no `uic`, so that the operating point also sets the extracted pieces of the net), and its readouts show the output common mode settling from power-up. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
+In every testbench but `cds`, `cmc` is tied through a bench inductor to `vbn + (outp + outn)/2 - vocm`, the steady state of the switched-capacitor loop, and the inductor is open at the frequencies of the AC runs. The `cds` testbench leaves `cmc` open and starts it at `vocm` with an `.ic` (no `uic`, so that the operating point also sets the extracted pieces of the net), and its readouts show the output common mode settling from power-up. The configuration adds three rows of the project's own on the `cds` testbench, judged on the extracted column at every corner and failing the run like the specification's binding rows: `gain_x1` from 0.98 to 1.01, `gain_x2` from 1.96 to 2.02 and `vocm_drift_mv` at most 30. `signoff/pending` lists every row, cell, testbench, fault and part that is not met or not built yet, each with its reason.
 
 Every path, fault build and check command of the configuration takes the design folder from the entry `design` of `[vars]`, which is `build/cds_column` unless the run sets it. To sign off another design folder, size and lay it out, then run `signoff` on it:
 
