@@ -35,8 +35,8 @@ The plan of the column stage was read against its requirements and the locked sp
      - no bias into the column stage
      - Without an ``ibias`` port the OTA's reference inside ``cds_column`` floats and every bias collapses, and LVS cannot see it.
      - serious
-     - ``ibias`` is a port of ``ota`` and will be one of ``cds_column``.
-     - No test yet. The ``cds`` testbench will print the tail current (``cell:cds_column``, ``bench:cds``).
+     - ``ibias`` is a port of ``ota`` and of ``cds_column``, labelled on metal in the column's layout.
+     - LVS of the extracted ``cds_column`` in ``signoff run`` matches the ``ibias`` port. The ``cds`` testbench feeds the column from its own reference and prints ``idd_ua``, which stands in for the tail current because an extracted netlist has no device names. On the schematics it read 2.4 to 2.8 % below the design point's supply current at every corner (``tests/test_cds.py`` holds it within 10 % at tt).
    * - 5
      - settling step and noise not measurable on the pixel-fed testbench
      - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
@@ -48,7 +48,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A clock edge on a ``trnoise`` sample instant stops the PSP model with "Timestep too small", and long noisy transients overrun CI.
      - serious
      - Every clock edge in a deck with ``trnoise`` sits off the noise grid, and short forms run a fixed count of readouts.
-     - ``tests/test_noise.py`` checks that every edge of its transient deck sits at least 10 ps off the noise grid, and its transient of 2000 readouts ran in 114 s on one core. ngspice-45 seeds no ``trnoise`` source from ``.option seed``, ``rndseed`` or ``setseed``, so the two transient tests are a score, run by ``make pytest-transient`` outside CI. The column's ``cds`` testbench and the kT/C study wait (``bench:cds``, ``release:ktc``).
+     - ``tests/test_noise.py`` checks that every edge of its transient deck sits at least 10 ps off the noise grid, and its transient of 2000 readouts ran in 114 s on one core. ngspice-45 seeds no ``trnoise`` source from ``.option seed``, ``rndseed`` or ``setseed``, so the two transient tests are a score, run by ``make pytest-transient`` outside CI. The ``cds`` testbench has no ``trnoise`` and runs a fixed count of 14 readouts, and ``make test`` prints the wall time of every testbench run after ``signoff run``. The kT/C study waits (``release:ktc``).
    * - 7
      - common modes tied by the reset
      - A unity-gain reset ties the output common mode to the input's 0.6 V or more and leaves too little swing at 1.08 V.
@@ -84,7 +84,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A small transmission gate reaches 35 kOhm at ss, -40 C and 1.08 V, which costs about 300 ns of settling on 1 pF.
      - minor
      - The switches of the CMFB are sized at the slow-cold crossing at their own node voltage, from an ngspice run of transmission gates over a set of widths, so that the two switches in series with Cs stay within 10 ns. The tables alone had put the 0.3 um gates at half their simulated resistance. The column's switches are sized the same way at the worst level each passes, measured in ngspice as drawn in fingers of at most 4 um, and the hold droop of the off switches is checked at ff, 85 C and 1.08 V.
-     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC, and ``tests/test_column_tables.py`` does the same for the column's switches. In ``make size`` of 2026-12-22 every column switch came to 8.5 to 10 ns, and the droop to 0.10 mV differential (bound 1 mV) and 1.17 mV common mode (bound 10 mV) over 2 us. The ``settle`` testbench at the capacitor crossings waits for the column's layout (``cell:cds_column``, ``release:crossings``).
+     - ``tests/test_cmfb_tables.py`` simulates each CMFB switch of the bundled design at ss, -40 C and 1.08 V and holds it within 5 % of the design point and within its share of the RC, and ``tests/test_column_tables.py`` does the same for the column's switches. In ``make size`` of 2026-12-22 every column switch came to 8.5 to 10 ns, and the droop to 0.10 mV differential (bound 1 mV) and 1.17 mV common mode (bound 10 mV) over 2 us. The summing-node and output switches now take a quarter of the 10 ns, because the ``cds`` testbench on the schematics at ss_cold read ``gain_x1`` as 0.920 with the full 10 ns: while the outputs are held, the open-loop OTA drives them through the output switches, that gain multiplies the summing node's load through Cf, and what is left of the recovery from the bottom plate's kick at the start of sampling stays on Cf. With both at a quarter the schematics read 0.9945 to 0.9975 over the five corners (``signoff sim`` of ``cds`` with ``--schematic`` on a design sized that way, 2026-12-23). The capacitor crossings are in ``doc/crossings.rst``.
 
 Cases from the second review
 ----------------------------
@@ -102,11 +102,11 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - 1
      - no limit on the column's gain or common mode
      - It holds for the plan. A wrongly wired x2 switch passes LVS and ``settle``, and charge injected onto ``cmc`` builds up over repeated readouts while no testbench prints the output common mode.
-     - Not built yet. The ``cds`` testbench must print the gains and the output common mode after enough readouts to reach steady state, each judged by a project row on the extracted column at every corner (``case:cds_gain_and_common_mode``).
+     - Fixed. The ``cds`` testbench runs 14 readouts of a 3T pixel from power-up with ``cmc`` open and prints ``gain_x1``, ``gain_x2`` and ``vocm_drift_mv``, each judged by a row of the project's own on the extracted column at every corner. A gain is the slope between two readouts of different photocurrent, since a single readout also counts the stage's offset (1.9 mV at the output at x1 on the extracted column at tt, which read 1.0084 as a single-point gain where the slope gave 0.9931). On the extracted column at tt, ss_cold and ff_hot the gains read 0.9908 to 0.9920 and 1.9677 to 1.9750 and the drift at most 10.9 mV (``signoff sim``, 2026-12-23).
    * - 2
      - no early clock for the summing-node switches
      - It holds for the plan. Both switches of a side open on the same edge, so the charge left on 1 pF depends on the column voltage.
-     - Not built yet. ``cds_column`` must get ``phi_se`` and ``phi_re`` with complements and a stated minimum delay before ``phi_s`` and ``phi_r`` fall (``case:early_clocks``).
+     - Fixed. ``cds_column`` has the ports ``phi_se`` and ``phi_re`` with complements, and the ``settle`` and ``cds`` testbenches drive them 4 ns ahead of ``phi_s`` and ``phi_r`` on both edges, which ``tests/test_settle.py`` and ``tests/test_cds.py`` check against the 2 ns rule (a lead of 1.9 ns on any one edge fails).
    * - 3
      - unity-gain frequency read in the phase that does not amplify
      - It holds for the plan once the CMFB exists. In ``phi1`` only Cc loads each output, while the column amplifies in ``phi2`` with Cc and Cs.
@@ -287,3 +287,43 @@ Sizing the switched-capacitor CMFB and running ``mika-sizer verify`` on the sche
      - minor
      - The design point predicts ``ac`` with Cs behind the switches' resistance, simulated at every corner. The sizing still holds its target with all of Cs on the outputs, which is the safer figure.
      - The errors against the ``ac`` figures of the schematics came to -1.4 % to +0.6 % at the five corners (``make verify`` in ``bash .ci/run`` on a clean clone, 2026-12-22), and ``mika-sizer verify --pending signoff/pending`` fails on any prediction outside 10 % that is not listed. The common-mode loop's crossover in phi2 is still predicted 8 % low at tt, where the switches are only a few kOhm (``case:cmfb_crossover_prediction``).
+
+Findings on the column stage
+----------------------------
+
+Findings 13 and 17 of the plan's second review round bear on the column's testbenches, and the column's first extracted runs gave two more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 31
+     - gain rows and the bench pixel at ss_cold (second round, finding 13)
+     - With an NMOS reset switch the pixel's column level falls to about 0 V at ss_cold, the follower turns off and ``gain_x1`` reads 0/0.
+     - serious
+     - The pixel's reset switch is a PMOS device, and the gains are taken against the column where each early clock falls, which is where the summing-node switch freezes the sample.
+     - The ``cds`` testbench read the column after reset at 0.563 V at ss_cold, 0.638 V at ss and 0.882 V at ff on the schematics, and its gains inside the rows at every corner of the configuration on the extracted column in ``signoff run``.
+   * - 32
+     - early-clock edges (second round, finding 17)
+     - At 1.08 V only the PMOS half of a summing-node switch conducts, so an early clock that leads only on its falling edge opens the summing node and the bottom plate on the same edge.
+     - minor
+     - Both edges of ``phi_se`` and ``phi_re`` lead by at least 2 ns.
+     - ``tests/test_cds.py`` and ``tests/test_settle.py`` check both leads of the testbenches' clocks. The signal-dependent charge shows in the slope gain of the ``cds`` testbench, and its intercept is printed as ``offset_x1_mv``.
+   * - 33
+     - held outputs carry the gain away at ss_cold
+     - With every switch at R times C of 10 ns, the ``cds`` testbench read ``gain_x1`` as 0.920 on the schematics and 0.902 on the extracted column at ss_cold. During sampling the open-loop OTA drives the held outputs through the output switches, the recovery from the bottom plate's kick then takes several times the switches' RC, and the differential output that is left when the summing node opens stays on Cf.
+     - serious
+     - The summing-node and output switches are sized for a quarter of the RC (89.5 um output switches and 7.3/21.9 um summing-node switches in the bundled design).
+     - ``tests/test_column.py`` holds every switch to its own share of the RC. On the schematics the gains then read 0.9945 to 0.9975 and 1.9845 to 1.9904 over the five corners.
+   * - 34
+     - array buses couple the summing nodes
+     - With all ten Metal5 buses of the array 1 um apart, each bus coupled about 20 fF to its neighbours, and the summing nodes' buses lay next to output and switched-half buses. The extracted ``settle`` testbench at tt read 0.4848 V for a 0.5 V readout.
+     - serious
+     - The top-plate buses are grouped together 3 um away from the bottom-plate buses, and the channel's summing-node tracks lie between the rails.
+     - ``settle`` on the extracted column at tt then read 0.5003 V (2026-12-23). An estimate of the gains from the extracted capacitances of ``cds_capacitors`` alone gave 0.9646 and 0.9818 on the two sides before and 1.0031 and 0.9994 after.
