@@ -180,5 +180,5 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table |
+| `doc/` | design review table, capacitor crossings |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted patches |
