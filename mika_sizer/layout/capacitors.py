@@ -9,7 +9,7 @@ import klayout.db as db
 
 import design as design_point
 import rules as kit_rules
-from devices import MIM_LAYERS, Capacitor, Shapes
+from devices import MIM_LAYERS, Capacitor, Shapes, write_gds
 
 CAPACITOR = "cap_cmim"
 TOP_LAYERS = {"TopVia2": (133, 0), "TopMetal2": (134, 0)}
@@ -41,11 +41,7 @@ DesignError = design_point.DesignError
 
 def load(path):
     """The cds_capacitors entry as {cell, ports, order, units by name}; raises DesignError on anything unusable."""
-    data = design_point.read(path)
-    column = data.get("column") if isinstance(data, dict) else None
-    entry = column.get("cds_capacitors") if isinstance(column, dict) else None
-    if not isinstance(entry, dict):
-        raise DesignError(f"design point {path} has no column entry for cds_capacitors")
+    entry = design_point.column_entry(path, "cds_capacitors")
     try:
         cell, ports, order = str(entry["cell"]), [str(port) for port in entry["ports"]], entry["order"]
         units = {}
@@ -194,11 +190,7 @@ def draw(design_path, out_path):
     layout.technology_name = "sg13g2"
     cell, boxes = draw_into(layout, design_path)
 
-    # Write under a temporary name
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    partial = out_path + ".partial.gds"
-    layout.write(partial)
-    os.replace(partial, out_path)
+    write_gds(layout, out_path)
     box = cell.dbbox()
     print(f"layout: wrote {out_path}, {len(boxes)} buses, {box.width():.2f} x {box.height():.2f} um = "
           f"{box.width() * box.height():.0f} um2")

@@ -481,11 +481,7 @@ TOP_CUTS = [(("Metal5",), (125, 0), "TopMetal1"), (("TopMetal1",), (133, 0), "To
 def load_array(design_path):
     """The cds_capacitors entry as {cell, ports, groups: {group: (top net, bottom net, count)}}."""
     path = Path(design_path)
-    data = design_point.read(path)
-    column = data.get("column") if isinstance(data, dict) else None
-    entry = column.get("cds_capacitors") if isinstance(column, dict) else None
-    if not isinstance(entry, dict):
-        raise design_point.DesignError(f"design point {path} has no column entry for cds_capacitors")
+    entry = design_point.column_entry(path, "cds_capacitors")
     groups = {}
     try:
         cell, ports = str(entry["cell"]), [str(port) for port in entry["ports"]]
@@ -579,9 +575,7 @@ def check_capacitors(gds_path, design_path, cell_name=None):
 
 def load_column(design_path):
     path = Path(design_path)
-    data = design_point.read(path)
-    column = data.get("column") if isinstance(data, dict) else None
-    entry = column.get("cds_column") if isinstance(column, dict) else None
+    entry = design_point.column_entry(path, "cds_column")
     try:
         return {"cell": str(entry["cell"]), "ports": [str(port) for port in entry["ports"]]}
     except (KeyError, TypeError, ValueError) as error:

@@ -14,7 +14,7 @@ import cmfb
 import design as design_point
 import ota
 import rules as kit_rules
-from devices import Ring, Shapes
+from devices import Ring, Shapes, write_gds
 from routing import Router, up
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -40,11 +40,7 @@ DesignError = design_point.DesignError
 
 def load(design_path):
     """The cds_column entry as {cell, ports, mos, instances}; raises DesignError on anything unusable."""
-    data = design_point.read(design_path)
-    column = data.get("column") if isinstance(data, dict) else None
-    entry = column.get("cds_column") if isinstance(column, dict) else None
-    if not isinstance(entry, dict):
-        raise DesignError(f"design point {design_path} has no column entry for cds_column")
+    entry = design_point.column_entry(design_path, "cds_column")
     mos = []
     try:
         cell, ports = str(entry["cell"]), [str(port) for port in entry["ports"]]
@@ -336,11 +332,7 @@ def draw(design_path, out_path):
     ring.draw(top)
     ntap.draw(top)
 
-    # Write under a temporary name
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    partial = str(out_path) + ".partial.gds"
-    layout.write(partial)
-    os.replace(partial, out_path)
+    write_gds(layout, out_path)
     box = top.dbbox()
     print(f"layout: wrote {out_path}, ota, cmfb, {len(buses)} buses of the array and {len(point['mos'])} switches, "
           f"{box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")

@@ -26,6 +26,16 @@ def read(path):
         raise DesignError(f"design point {path} cannot be read: {error}")
 
 
+def column_entry(path, name):
+    """The entry of cell NAME under the design point's column; raises DesignError where there is none."""
+    data = read(path)
+    column = data.get("column") if isinstance(data, dict) else None
+    entry = column.get(name) if isinstance(column, dict) else None
+    if not isinstance(entry, dict):
+        raise DesignError(f"design point {path} has no column entry for {name}")
+    return entry
+
+
 def load(path):
     """The design point as {cell, ports, devices by name, rows}; raises DesignError on anything unusable."""
     path = Path(path)

@@ -1,5 +1,7 @@
 # Kit PCells and their geometry
 
+import os
+
 import klayout.db as db
 
 from rules import LAYERS, PIN_PURPOSE
@@ -8,6 +10,15 @@ LIBRARY = "SG13_dev"
 
 # Layers that only the capacitors use
 MIM_LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0)}
+
+
+def write_gds(layout, out_path):
+    """Write LAYOUT to OUT_PATH through a temporary name, so that a failed write leaves no partial GDS there."""
+    out_path = str(out_path)
+    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
+    partial = out_path + ".partial.gds"
+    layout.write(partial)
+    os.replace(partial, out_path)
 
 
 def um(value):
