@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 # Run the package from this tree, so that a patched copy runs its own code
 MIKA = $(PYTHON) -m mika_sizer.cli
 
-.PHONY: all lut size draw layout operating verify signoff pytest pytest-tables pytest-transient test clean
+.PHONY: all lut size draw layout operating verify signoff ktc pytest pytest-tables pytest-transient test clean
 
 all: signoff
 
@@ -43,6 +43,11 @@ verify:
 signoff: lut size layout
 	signoff run signoff/cds_column.toml -D design=$(DESIGN)
 
+# Short form of the kT/C study at tt, 27 C. ngspice-45 leaves trnoise unseeded, so the comparison with kT/C is
+# printed as a score and fails nothing.
+ktc:
+	$(MIKA) ktc --corners tt --cycles 200 --seed $(SEED) -o build/ktc
+
 pytest:
 	$(PYTHON) -m pytest -q -m "not tables and not transient" tests
 
@@ -61,7 +66,7 @@ test:
 	$(PYTHON) -m pytest -q -m "not tables and not transient" tests || status=1; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; \
 	if [ $$status -eq 0 ]; then \
-	  for step in lut size pytest-tables verify layout operating; do \
+	  for step in lut size pytest-tables verify layout operating ktc; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || { status=1; break; }; \
 	    echo "$$step: $$(( $$(date +%s) - begin )) s"; \

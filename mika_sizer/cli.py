@@ -95,6 +95,19 @@ def command_signoff(args):
     return subprocess.call(["signoff", "run", str(config), "-D", f"design={design_dir}"] + args.extra)
 
 
+def command_ktc(args):
+    from mika_sizer import ktc, noise
+    from mika_sizer.specification import SpecError
+
+    corners = [name for name in args.corners.split(",") if name]
+    command = " ".join(["mika-sizer", *args.argv])
+    try:
+        ktc.main(corners, args.cycles, args.seed, Path(args.output), args.jobs, command=command)
+    except (ktc.KtcError, noise.NoiseError, kit.KitError, SpecError) as error:
+        return _fail(str(error))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mika-sizer",
                                      description="Size, lay out and sign off a fully differential OTA.")
@@ -132,7 +145,16 @@ def main(argv=None):
     signoff.add_argument("extra", nargs=argparse.REMAINDER)
     signoff.set_defaults(handler=command_signoff)
 
+    ktc = commands.add_parser("ktc", help="transient noise of a reset switch on 1 pF against kT/C and kT/2C")
+    ktc.add_argument("--corners", default="tt", help="corners of the specification, e.g. tt,ss,ff")
+    ktc.add_argument("--cycles", type=int, default=300, help="reset cycles, one sample each")
+    ktc.add_argument("--seed", type=int, default=11, help="rndseed of the decks (ngspice-45 leaves trnoise unseeded)")
+    ktc.add_argument("-o", "--output", default="build/ktc")
+    ktc.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs, at most 2 by default")
+    ktc.set_defaults(handler=command_ktc)
+
     args = parser.parse_args(argv)
+    args.argv = sys.argv[1:] if argv is None else list(argv)
     print(f"{args.command}: {kit.pdk_root_note()}", flush=True)
     if not os.environ.get("PDK_ROOT"):
         os.environ["PDK_ROOT"] = kit.DEFAULT_PDK_ROOT

@@ -18,7 +18,9 @@ CMFB_PASSES = 3
 SIZE_FILES = ("design.json", "design_point.rst") + tuple(
     f"{cell}{suffix}" for cell in ("ota", "cmfb", "cds_capacitors", "cds_column") for suffix in (".sch", ".sym", ".spice"))
 SIZE_BENCH_FILES = ("README",) + tuple(f"{bench}{form}.spice" for bench in BENCHES for form in ("", ".short"))
-LAYOUT_FILES = ("ota.gds", "cmfb.gds", "check.txt", "check.txt.partial")
+LAYOUT_CELLS = ("ota", "cmfb", "cds_capacitors", "cds_column")
+LAYOUT_FILES = tuple(f"{cell}{suffix}" for cell in LAYOUT_CELLS for suffix in (".gds", ".lef")) + (
+    "check.txt", "check.txt.partial")
 OPERATING_FILES = (".spiceinit", "op.spice", "run.log", "run.out")
 LATER_FOLDERS = ("layout", "operating", "verify", "views")
 

@@ -153,7 +153,9 @@ def test_size_refuses_a_design_folder_holding_a_user_file(project, capsys, forei
 def test_size_rerun_replaces_its_own_folder(project, capsys):
     folder = project / "build" / "design"
     assert size(folder) == 0
-    for name in ("layout/ota.gds", "layout/cmfb.gds", "layout/check.txt", "operating/tt/op.spice", "views/ota.lef"):
+    layout = [f"layout/{cell}{suffix}" for cell in ("ota", "cmfb", "cds_capacitors", "cds_column")
+              for suffix in (".gds", ".lef")]
+    for name in layout + ["layout/check.txt", "operating/tt/op.spice", "views/ota.lef"]:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("old\n")
     capsys.readouterr()

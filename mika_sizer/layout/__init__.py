@@ -95,19 +95,32 @@ def has_column(design_path):
 
 def draw(design_dir):
     """Draw DESIGN_DIR/layout/ota.gds, and cmfb.gds beside it where the design point holds a cmfb, and the
-    capacitor array and the column where it holds the column; returns the path of ota.gds and the generators'
-    output."""
+    capacitor array and the column where it holds the column, each with its LEF abstract (CELL.lef); returns the
+    path of ota.gds and the generators' output."""
+    from . import lef
+
     design_dir = Path(design_dir)
     design = design_dir / "design.json"
     gds = design_dir / "layout" / "ota.gds"
     output = run_script("ota.py", design, gds)
+    drawn = [gds]
     if has_cmfb(design):
         output += "\n" + run_script("cmfb.py", design, design_dir / "layout" / "cmfb.gds")
+        drawn.append(design_dir / "layout" / "cmfb.gds")
     else:
         output += f"\nlayout: {design} has no cmfb entry, so only ota is drawn"
     if has_column(design):
         output += "\n" + run_script("capacitors.py", design, design_dir / "layout" / "cds_capacitors.gds")
         output += "\n" + run_script("column.py", design, design_dir / "layout" / "cds_column.gds")
+        drawn += [design_dir / "layout" / "cds_capacitors.gds", design_dir / "layout" / "cds_column.gds"]
+
+    # Write the LEF abstract of every cell drawn
+    try:
+        metals = lef.kit_metals()
+        for path in drawn:
+            output += "\n" + lef.write(path, design, path.stem, path.with_suffix(".lef"), metals)
+    except lef.LefError as error:
+        raise LayoutError(str(error)) from None
     return gds, output
 
 

@@ -37,9 +37,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | --- | --- | --- |
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
 | `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
-| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds` and the layout check report `layout/check.txt` |
+| `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds`, a LEF abstract `layout/CELL.lef` of each, and the layout check report `layout/check.txt` |
 | `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
 | `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
+| `mika-sizer ktc --corners tt --cycles 200 --seed 11 -o build/ktc` | the kit's models, the corners of `specs/cds_column.yaml` | `ktc.txt`, `ktc.json` and, for each corner, the `.noise` run and the hard and soft reset runs with their samples |
 
 Every command first prints the PDK_ROOT it uses (`PDK_ROOT is not set, falling back to /opt/pdk` where it is unset), and `size` also prints its table folder. Every command prints its progress, exits non-zero with one line on a missing, garbled or out-of-range input, and writes into a temporary folder that is renamed when the result is complete.
 
@@ -52,7 +53,7 @@ A design folder holds what mika-sizer writes there, and nothing else:
 | entry | written by |
 | --- | --- |
 | `.mika-sizer`, `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column` (`CELL.sch`, `CELL.sym`, `CELL.spice`), `benches/README`, `benches/BENCH.spice` and `benches/BENCH.short.spice` for every testbench, `cace/` | `mika-sizer size` |
-| `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds`, `layout/check.txt` | `mika-sizer layout` |
+| `layout/CELL.gds` and `layout/CELL.lef` of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
 | `verify/` | `mika-sizer verify` |
 | `views/` | the committed views, not built yet |
@@ -64,6 +65,8 @@ When you run `size` again into a design folder, it replaces the folder whole. Th
 The switched-capacitor CMFB is sized after the core, from the core's bias voltages. Cc and Cs are equal, and each is the least capacitance that keeps the refresh error (the net channel charge that the phi1 switches leave on Cs) and the step that the cmc switches leave at the outputs within `targets.cmfb_refresh_error_mv` at every corner. Every switch is a transmission gate, sized at ss_cold at its own node voltage so that R times Cs stays within half of `targets.switch_rc_ns`, because two switches in series charge Cs. The on-resistance comes from a short ngspice run of the gates over a set of widths, since the tables are swept at 10 um and a narrow gate conducts less than its share of them. The PMOS to NMOS ratio is the one of 1 to 3 that needs the least capacitance. The core is then sized again with Cc and Cs on its outputs. Last, `size` writes the column stage's design point: the capacitor array of one 0.25 pF cap_cmim unit for Cs and Cf in a common-centroid order, and the CDS switches, each sized at ss_cold at the worst level it passes from an ngspice run of the gate as drawn, with the hold droop of the off switches checked at ff_hot. `design_point.rst` gives the CMFB's devices, the refresh error at each corner and the predicted crossover and margin of the common-mode loop in both phases, which must stay below the x1 crossover and above the margin limit.
 
 `python3 -m mika_sizer.operating build/cds_column --pending signoff/pending` (`make operating`) runs an operating point of the schematic at every corner and prints the pair current against its sized value and `cmc - vbn` against the prediction. It fails where either leaves the design's bounds (3 % and 15 mV) at a corner that `signoff/pending` does not list, or where a listed corner is back inside.
+
+`ktc` repeats the transient noise check of Appendix A of Active Pixel Sensors for X-ray Astronomy on a reset switch (sg13_lv_nmos, W = 1 um, L = 0.13 um) and a 1 pF capacitor. A `.noise` run of the closed switch gives its density, and a `trnoise` source sized from it (amplitude and a step 25 times shorter than the switch's RC) stands for the switch in a transient with a fixed count of reset cycles, every reset edge half a step off the noise grid. The rms of the capacitor samples is compared with kT/C for hard reset (drain at VDD - 0.8 V) and with kT/2C for soft reset (drain at VDD). ngspice-45 draws `trnoise` afresh on every run whatever seed it is given, so the command prints the hard-reset comparison as a score and exits non-zero only when a run fails. `make ktc` runs the short form at tt, and `doc/ktc.rst` gives the figures.
 
 `lut` sweeps each device at W = 10 um over VGS, VDS and VSB for lengths from 0.13 um to 5 um at -40 C, 27 C and 85 C in each model section, and fits the pair mismatch coefficients of both device types from a fixed-seed Monte Carlo of matched pairs at two areas. `size` runs the gm/ID procedure: the input pair from the unity-gain frequency with a margin of 1.2 and from the offset budget, the loads and cascode lengths from the gain at every corner, the folding pole from the x1 crossover, then the bias network, whose mirrors share their references' finger widths. `design_point.rst` gives every device with the reason for its size and the predicted gain, unity-gain frequency and phase margin at each corner.
 
@@ -79,6 +82,8 @@ The switched-capacitor CMFB is sized after the core, from the core's bias voltag
 | `cds_column` | `ota` at the bottom with the array stacked over it, a routing channel over the OTA, the CDS switches and `cmfb` above the channel, and one ring of substrate taps around all of it |
 
 The array sits between Metal5 and TopMetal2, so it covers the OTA, whose wiring stays on Metal1 to Metal4. The lower unit of each column climbs over the upper one on TopMetal2 and beside it on Metal5. The channel holds a Metal3 track for every net that two blocks share, and Metal4 verticals that come up from the OTA's pins and the array's buses and down from the switches and the CMFB, each at its own place. Every port of the column, and `vbn` for the testbenches' probes, is labelled on Metal4 in the top cell.
+
+Each GDS gets a LEF 5.8 abstract beside it (CLASS BLOCK, its size, every port as a PIN on its labelled metal and OBS over all other metal, with the kit's layer names), which the configuration lists so that the sign-off's `lef` check judges it.
 
 The layout check (`layout/check.txt`) fails on a missing dummy, a missing or broken ring and a matched group off its shared centroid in `ota`, on a missing label, ring or device in `cmfb`, on a unit of the array whose plates reach nets of no group, a group short of a unit, or twin groups (CSP and CSN, CFP and CFN, CHP and CHN, and on each side the sampling units against the feedback units) whose centroids lie more than 0.1 um apart, and on a missing port label or a missing ring in `cds_column`. It judges the array in `cds_capacitors.gds` and again inside `cds_column.gds`, from the drawn plates and their labelled buses alone.
 
