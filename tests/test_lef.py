@@ -176,9 +176,12 @@ def test_missing_gds_fails(tmp_path, metals):
         lef.abstract(tmp_path / "none.gds", LEF_CASES / "small.json", "small", metals)
 
 
-def test_garbled_gds_fails(metals):
+def test_garbled_gds_fails(tmp_path, metals):
+    # Write the garbled stream here, since the repository keeps no GDS
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a GDS stream, only text\n")
     with pytest.raises(lef.LefError, match="cannot read"):
-        lef.abstract(LEF_CASES / "garbled.gds", LEF_CASES / "small.json", "small", metals)
+        lef.abstract(garbled, LEF_CASES / "small.json", "small", metals)
 
 
 def test_gds_without_the_cell_fails(tmp_path, metals):
