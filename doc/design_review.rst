@@ -42,7 +42,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
      - serious
      - Settling is measured by ``settle`` from an ideal stepped column source, and noise by ``noise`` from ``.noise`` of both samplings through the switches and of the amplify network.
-     - ``tests/test_noise.py`` holds ``cds_uv`` against a hand calculation at 27 C on four stand-ins and shows that switching one noise source off changes it. The ``settle`` testbench drives the column's schematic from an ideal stepped source, and ``make verify`` of 2026-12-22 gave steps of 0.498 to 0.502 V and settling of 35.9 to 61.2 ns at x1 and 47.6 to 71.1 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in).
+     - ``tests/test_noise.py`` holds ``cds_uv`` against a hand calculation at 27 C on four stand-ins and shows that switching one noise source off changes it. The ``settle`` testbench drives the extracted column from an ideal stepped source, and ``signoff run`` in ``bash .ci/run`` on a clean clone (2026-12-23) gave settling of 43.7 to 64.1 ns at x1 and 60.3 to 91.4 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in). The same run gave the ``cds`` gains 0.9908 to 0.9924 at x1 and 1.9672 to 1.9750 at x2 and ``vocm_drift_mv`` of 1.2 to 10.9 mV.
    * - 6
      - ``trnoise`` and clock edges
      - A clock edge on a ``trnoise`` sample instant stops the PSP model with "Timestep too small", and long noisy transients overrun CI.
@@ -54,7 +54,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A unity-gain reset ties the output common mode to the input's 0.6 V or more and leaves too little swing at 1.08 V.
      - serious
      - The summing nodes are held at ``vicm`` and the outputs at ``vocm`` through switches during reset and sampling. The sources and sinks are sized for 0.175 V and the cascodes at gm/ID 22, which took the swing at ss from 0.46 to 0.87 Vpp.
-     - The ``swing`` testbench reads the open-loop gain along a DC sweep of the differential output, and ``tests/test_swing.py`` holds its range against stand-ins limited on either side, just inside and just outside 6 dB. The bundled design gives 0.870 Vpp at ss and 0.850 Vpp at ff_hot, below the 1.0 Vpp stretch row (``stretch:output_swing`` lists the attempts). The ``settle`` testbench drives the column's schematic from an ideal stepped source, and ``make verify`` of 2026-12-22 gave steps of 0.498 to 0.502 V and settling of 35.9 to 61.2 ns at x1 and 47.6 to 71.1 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in).
+     - The ``swing`` testbench reads the open-loop gain along a DC sweep of the differential output, and ``tests/test_swing.py`` holds its range against stand-ins limited on either side, just inside and just outside 6 dB. The bundled design gives 0.870 Vpp at ss and 0.850 Vpp at ff_hot, below the 1.0 Vpp stretch row (``stretch:output_swing`` lists the attempts). The ``settle`` testbench drives the extracted column from an ideal stepped source, and ``signoff run`` in ``bash .ci/run`` on a clean clone (2026-12-23) gave settling of 43.7 to 64.1 ns at x1 and 60.3 to 91.4 ns at x2 over the five corners (``tests/test_settle.py`` holds the measurement against a first-order stand-in). The same run gave the ``cds`` gains 0.9908 to 0.9924 at x1 and 1.9672 to 1.9750 at x2 and ``vocm_drift_mv`` of 1.2 to 10.9 mV.
    * - 8
      - noise limit below the kT/C floor
      - Four samplings on 1 pF give 129 uV at 27 C, so a 150 uV limit leaves the OTA almost nothing.
@@ -102,7 +102,7 @@ A second reading of the plan and the specification gave four more cases. Each on
    * - 1
      - no limit on the column's gain or common mode
      - It holds for the plan. A wrongly wired x2 switch passes LVS and ``settle``, and charge injected onto ``cmc`` builds up over repeated readouts while no testbench prints the output common mode.
-     - Fixed. The ``cds`` testbench runs 14 readouts of a 3T pixel from power-up with ``cmc`` open and prints ``gain_x1``, ``gain_x2`` and ``vocm_drift_mv``, each judged by a row of the project's own on the extracted column at every corner. A gain is the slope between two readouts of different photocurrent, since a single readout also counts the stage's offset (1.9 mV at the output at x1 on the extracted column at tt, which read 1.0084 as a single-point gain where the slope gave 0.9931). On the extracted column at tt, ss_cold and ff_hot the gains read 0.9908 to 0.9920 and 1.9677 to 1.9750 and the drift at most 10.9 mV (``signoff sim``, 2026-12-23).
+     - Fixed. The ``cds`` testbench runs 14 readouts of a 3T pixel from power-up with ``cmc`` open and prints ``gain_x1``, ``gain_x2`` and ``vocm_drift_mv``, each judged by a row of the project's own on the extracted column at every corner. A gain is the slope between two readouts of different photocurrent, since a single readout also counts the stage's offset (1.9 mV at the output at x1 on the extracted column at tt, which read 1.0084 as a single-point gain where the slope gave 0.9931). In ``signoff run`` of ``bash .ci/run`` on a clean clone (2026-12-23) the gains read 0.9908 to 0.9924 and 1.9672 to 1.9750 and the drift 1.2 to 10.9 mV over the five corners.
    * - 2
      - no early clock for the summing-node switches
      - It holds for the plan. Both switches of a side open on the same edge, so the charge left on 1 pF depends on the column voltage.
@@ -308,7 +308,7 @@ Findings 13 and 17 of the plan's second review round bear on the column's testbe
      - With an NMOS reset switch the pixel's column level falls to about 0 V at ss_cold, the follower turns off and ``gain_x1`` reads 0/0.
      - serious
      - The pixel's reset switch is a PMOS device, and the gains are taken against the column where each early clock falls, which is where the summing-node switch freezes the sample.
-     - The ``cds`` testbench read the column after reset at 0.563 V at ss_cold, 0.638 V at ss and 0.882 V at ff on the schematics, and its gains inside the rows at every corner of the configuration on the extracted column in ``signoff run``.
+     - The ``cds`` testbench read the column after reset at 0.563 V at ss_cold, 0.638 V at ss and 0.882 V at ff on the schematics, and its gains inside the rows at every corner of the configuration on the extracted column in ``signoff run`` of ``bash .ci/run`` on a clean clone (2026-12-23).
    * - 32
      - early-clock edges (second round, finding 17)
      - At 1.08 V only the PMOS half of a summing-node switch conducts, so an early clock that leads only on its falling edge opens the summing node and the bottom plate on the same edge.
