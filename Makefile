@@ -40,8 +40,9 @@ operating:
 verify:
 	$(MIKA) verify $(DESIGN) --corners $(SECTIONS) --mc $(MC) --seed $(SEED) --pending signoff/pending
 
+# Sign off and write the views into $(DESIGN)/views, copied into views/ for the bundled design
 signoff: lut size layout
-	signoff run signoff/cds_column.toml -D design=$(DESIGN)
+	$(MIKA) signoff $(DESIGN)
 
 # Short form of the kT/C study at tt, 27 C. ngspice-45 leaves trnoise unseeded, so the comparison with kT/C is
 # printed as a score and fails nothing.
@@ -74,8 +75,8 @@ test:
 	fi; \
 	if [ $$status -eq 0 ]; then \
 	  begin=$$(date +%s); \
-	  signoff run signoff/cds_column.toml -D design=$(DESIGN) || status=1; \
-	  echo "signoff run: $$(( $$(date +%s) - begin )) s"; \
+	  $(MIKA) signoff $(DESIGN) || status=1; \
+	  echo "signoff run and views: $$(( $$(date +%s) - begin )) s"; \
 	  echo "== wall times of the testbench runs in signoff run"; \
 	  $(PYTHON) -m mika_sizer.walltimes build/signoff/cds_column/spec || status=1; \
 	fi; \

@@ -92,7 +92,50 @@ def command_signoff(args):
         return _fail(f"{config}: sign-off configuration not found")
 
     # Pass the run's output and status through unchanged
-    return subprocess.call(["signoff", "run", str(config), "-D", f"design={design_dir}"] + args.extra)
+    command = ["signoff", "run", str(config), "-D", f"design={design_dir}"] + args.extra
+    try:
+        status, last_line = pass_through(command)
+    except OSError as error:
+        return _fail(f"cannot run signoff ({error.strerror})")
+    if status not in (0, 1) or partial_run(args.extra):
+        return status
+
+    # Write the views from a whole run, saying nothing unless they fail, so that the verdict stays the last line
+    from mika_sizer import views
+
+    run_dir = Path(option_value(args.extra, "--out") or Path("build/signoff") / config.stem)
+    try:
+        views.write(design_dir, run_dir, " ".join(["mika-sizer", *args.argv]), last_line)
+    except views.ViewsError as error:
+        print(f"mika-sizer: views of {design_dir}: {error}", file=sys.stderr)
+        return 1
+    return status
+
+
+def pass_through(command):
+    """Run COMMAND with its output copied line by line; returns its exit status and its last line."""
+    last = None
+    with subprocess.Popen(command, stdout=subprocess.PIPE, text=True, errors="replace") as process:
+        for line in process.stdout:
+            sys.stdout.write(line)
+            sys.stdout.flush()
+            if line.strip():
+                last = line.rstrip("\n")
+    return process.returncode, last
+
+
+def option_value(arguments, name):
+    """The value of option NAME among arguments passed on to signoff run, or None."""
+    for index, word in enumerate(arguments):
+        if word == name and index + 1 < len(arguments):
+            return arguments[index + 1]
+        if word.startswith(name + "="):
+            return word[len(name) + 1:]
+    return None
+
+
+def partial_run(arguments):
+    return any(word in ("--only", "--early") or word.startswith(("--only=", "--early=")) for word in arguments)
 
 
 def command_ktc(args):

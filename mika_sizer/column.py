@@ -734,7 +734,7 @@ def write_views(cells, design_folder, out_dir, command=""):
         cell = cells["cds_column"]
         check_instances(cell)
         (work / "cds_column.sch").write_text(schematic_text(cell, work, command))
-        (work / "cds_column.sym").write_text(xschem.symbol_text(cell, command))
+        (work / "cds_column.sym").write_text(xschem.symbol_text(cell))
         script = xschem.xschem_command(work / "cds_column.sch", work, "cds_column.spice", ["set top_is_subckt 1"])
         text = xschem.run_xschem(script, work, work / "cds_column.spice")
         check_column_netlist(text, cell)

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mika_sizer import benches, cace, cmfb, column, sizing, specification, xschem
+from mika_sizer import benches, cace, cmfb, column, sizing, specification, views, xschem
 from mika_sizer.layout import MARKER, folder_kind
 
 BENCHES = ("ac", "loop", "cmfb", "offset", "cmrr", "psrr", "swing", "noise", "settle", "cds")
@@ -203,7 +203,7 @@ def build(spec, lut_dir, command, log=print):
 def _foreign(folder):
     """The first entry of a design folder that mika-sizer does not write, or None."""
     files = {MARKER, *SIZE_FILES}
-    listed = {"benches": SIZE_BENCH_FILES, "layout": LAYOUT_FILES}
+    listed = {"benches": SIZE_BENCH_FILES, "layout": LAYOUT_FILES, "views": views.FILES}
     for entry in sorted(folder.iterdir()):
         if entry.is_symlink():
             return entry

@@ -207,7 +207,7 @@ def test_lut_takes_a_new_folder_or_its_own(project, monkeypatch, marked):
 @pytest.fixture
 def calls(monkeypatch):
     seen = []
-    monkeypatch.setattr(cli.subprocess, "call", lambda command: seen.append(command) or 7)
+    monkeypatch.setattr(cli, "pass_through", lambda command: seen.append(command) or (7, "SIGNOFF FAIL"))
     return seen
 
 
@@ -306,3 +306,84 @@ def test_rerun_refuses_a_foreign_file_in_operating(tmp_path):
     (folder / "operating" / "tt" / "notes.txt").write_text("mine\n")
     with pytest.raises(design.OutputError, match="notes.txt was not written by mika-sizer"):
         design.check_output(folder)
+
+
+# Views after the sign-off run
+
+@pytest.fixture
+def written(monkeypatch):
+    from mika_sizer import views
+
+    seen = []
+    monkeypatch.setattr(views, "write", lambda design_dir, run_dir, command, line: seen.append((design_dir, run_dir, command, line)))
+    return seen
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_signoff_writes_the_views_after_a_whole_run(project, capsys, monkeypatch, written, status):
+    assert size("build/design") == 0
+    monkeypatch.setattr(cli, "pass_through", lambda command: (status, "SIGNOFF OPEN cds_column"))
+    print(f"mika-sizer signoff build/design with signoff exiting {status}")
+    assert cli.main(["signoff", "build/design"]) == status
+    print(written)
+    assert written == [(Path("build/design"), Path("build/signoff/cds_column"), "mika-sizer signoff build/design",
+                        "SIGNOFF OPEN cds_column")]
+
+
+@pytest.mark.parametrize("extra,run_dir", [(["--out", "build/signoff/other"], "build/signoff/other"),
+                                           (["-v", "--out=build/x"], "build/x")])
+def test_signoff_reads_the_run_where_out_puts_it(project, monkeypatch, written, extra, run_dir):
+    assert size("build/design") == 0
+    monkeypatch.setattr(cli, "pass_through", lambda command: (0, "SIGNOFF PASS cds_column"))
+    print(f"mika-sizer signoff build/design {' '.join(extra)}")
+    assert cli.main(["signoff", "build/design", *extra]) == 0
+    assert written[0][1] == Path(run_dir)
+
+
+@pytest.mark.parametrize("extra,status", [(["--only", "lvs"], 0), (["--only=drc"], 0), (["--early", "x.odb"], 0),
+                                          ([], 2)])
+def test_signoff_writes_no_views_after_a_partial_or_unread_run(project, monkeypatch, written, extra, status):
+    assert size("build/design") == 0
+    monkeypatch.setattr(cli, "pass_through", lambda command: (status, "SIGNOFF OPEN cds_column"))
+    print(f"mika-sizer signoff build/design {' '.join(extra)} with signoff exiting {status}")
+    assert cli.main(["signoff", "build/design", *extra]) == status
+    assert written == []
+
+
+def test_signoff_fails_on_views_that_cannot_be_written(project, capsys, monkeypatch):
+    from mika_sizer import views
+
+    def refuse(design_dir, run_dir, command, line):
+        raise views.ViewsError("build/signoff/cds_column/report.json: cannot read the run's report")
+
+    assert size("build/design") == 0
+    capsys.readouterr()
+    monkeypatch.setattr(cli, "pass_through", lambda command: (0, "SIGNOFF PASS cds_column"))
+    monkeypatch.setattr(views, "write", refuse)
+    print("mika-sizer signoff build/design with an unreadable report")
+    assert cli.main(["signoff", "build/design"]) == 1
+    assert "report.json" in one_error_line(capsys)
+
+
+def test_configuration_holds_the_committed_views_to_the_built_ones():
+    config = tomllib.loads(CONFIG.read_text())
+    print(f"rebuilt {config['rebuilt']}")
+    assert {(entry["committed"], entry["built"]) for entry in config["rebuilt"]} == {
+        ("views/*.sym", "$design/*.sym"), ("views/*.lef", "$design/layout/*.lef")}
+
+
+def test_signoff_passes_the_output_and_status_through(capsys):
+    with capsys.disabled():
+        print("pass_through of a command that prints three lines and exits 3")
+    status, last = cli.pass_through(["sh", "-c", "echo one; echo; echo 'SIGNOFF FAIL x: 1 failed'; exit 3"])
+    assert (status, last) == (3, "SIGNOFF FAIL x: 1 failed")
+    assert capsys.readouterr().out == "one\n\nSIGNOFF FAIL x: 1 failed\n"
+
+
+def test_signoff_fails_when_signoff_cannot_start(project, capsys, monkeypatch):
+    assert size("build/design") == 0
+    capsys.readouterr()
+    monkeypatch.setenv("PATH", str(project))
+    print("mika-sizer signoff build/design with no signoff on PATH")
+    assert cli.main(["signoff", "build/design"]) == 2
+    assert "cannot run signoff" in one_error_line(capsys)

@@ -104,7 +104,7 @@ def decks(tmp_path_factory):
     design = {"cell": "cmfb", "ports": CMFB_PORTS, "directions": CMFB_DIRECTIONS,
               "devices": [{"name": "M1", "model": "sg13_lv_nmos", "w": 1.0, "l": 0.13, "ng": 1,
                            "d": "cmc", "g": "vss", "s": "vss", "b": "vss"}]}
-    (folder / "cmfb.sym").write_text(xschem.symbol_text(design, command))
+    (folder / "cmfb.sym").write_text(xschem.symbol_text(design))
     (folder / "cmfb.sch").write_text(xschem.schematic_text(design, command))
 
     parameters = specification.bench_parameters(specification.load(SPEC))
