@@ -284,3 +284,15 @@ def test_drawn_ota_lef_rebuilds_the_same(drawn, metals, tmp_path):
     folder, _ = drawn
     lef.write(folder / "layout" / "ota.gds", folder / "design.json", "ota", tmp_path / "ota.lef", metals)
     assert (tmp_path / "ota.lef").read_bytes() == (folder / "layout" / "ota.lef").read_bytes()
+
+
+def test_drawn_ota_pins_take_the_directions_of_its_symbol(drawn):
+    from mika_sizer import xschem
+
+    folder, _ = drawn
+    point = json.loads(OTA.read_text())
+    header, pins, _ = parse((folder / "layout" / "ota.lef").read_text())
+    found = {port: pin["DIRECTION"] for port, pin in pins.items()}
+    print(f"LEF directions of ota: {found}")
+    assert found == {port: lef.DIRECTIONS[xschem.direction(port, point)] for port in point["ports"]}
+    assert (found["inp"], found["outp"], found["vbn"], found["vdd"]) == ("INPUT", "OUTPUT", "OUTPUT", "INOUT")

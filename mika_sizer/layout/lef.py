@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from mika_sizer import xschem
+
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 DRAWING_PURPOSE = 0
@@ -80,7 +82,8 @@ def cell_ports(design_path, cell):
                                                 for port, side in directions.items()):
         raise LefError(f"design point {design_path}: the directions of {cell} name a port it lacks or a "
                        f"direction other than {', '.join(DIRECTIONS)}")
-    return [(port, DIRECTIONS[directions.get(port, "inout")], USES.get(port, "SIGNAL")) for port in ports]
+    # Take each direction as the symbol does, so that the LEF and the symbol agree
+    return [(port, DIRECTIONS[xschem.direction(port, entry)], USES.get(port, "SIGNAL")) for port in ports]
 
 
 def read_cell(gds_path, cell):

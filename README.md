@@ -23,7 +23,7 @@ Run the main job on the bundled specification (tables, sizing, layout and sign-o
 pip install -e ".[test]" && make all
 ```
 
-Run the tests (pytest, then tables and the design point built from source, the tests that need them, `verify` of the schematics, the layout, the operating-point check and `signoff run signoff/cds_column.toml` whole, with `signoff/pending` printed last):
+Run the tests (pytest, then tables and the design point built from source, the tests that need them, `verify` of the schematics, the layout, the operating-point check, the short kT/C study and `mika-sizer signoff build/cds_column`, which runs `signoff run signoff/cds_column.toml` whole and writes the views, with `signoff/pending` printed last):
 
 ```
 pip install -e ".[test]" && make test
@@ -38,7 +38,7 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
 | `mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff` | the kit's models | `build/lut/DEVICE/SECTION_TEMP.npz` and `build/lut/mismatch.json` |
 | `mika-sizer size specs/cds_column.yaml -o build/cds_column` | specification, tables | `design.json`, `design_point.rst`, the schematic, symbol and netlist of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, the body deck and short form of every testbench in `benches/`, and the CACE datasheet `cace/ota.yaml` with its templates |
 | `mika-sizer layout build/cds_column` | design point | `layout/ota.gds`, `layout/cmfb.gds`, `layout/cds_capacitors.gds`, `layout/cds_column.gds`, a LEF abstract `layout/CELL.lef` of each, and the layout check report `layout/check.txt` |
-| `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged |
+| `mika-sizer signoff build/cds_column` | design folder | the run of `signoff run signoff/cds_column.toml -D design=build/cds_column`, with its output and exit status unchanged, then the views in `views/` of the design folder, copied into the committed `views/` for `build/cds_column` |
 | `mika-sizer verify build/cds_column --corners mos_tt,mos_ss,mos_ff --mc 40 --seed 11` | design folder | `verify/report.rst`, `verify/report.json`, `verify/offset_histogram.png` and a folder for each run in `verify/runs/` |
 | `mika-sizer ktc --corners tt --cycles 200 --seed 11 -o build/ktc` | the kit's models, the corners of `specs/cds_column.yaml` | `ktc.txt`, `ktc.json` and, for each corner, the `.noise` run and the hard and soft reset runs with their samples |
 
@@ -56,7 +56,7 @@ A design folder holds what mika-sizer writes there, and nothing else:
 | `layout/CELL.gds` and `layout/CELL.lef` of `ota`, `cmfb`, `cds_capacitors` and `cds_column`, `layout/check.txt` | `mika-sizer layout` |
 | `operating/` | `make operating` |
 | `verify/` | `mika-sizer verify` |
-| `views/` | the committed views, not built yet |
+| `views/` | `mika-sizer signoff`, after a whole run |
 
 When you run `size` again into a design folder, it replaces the folder whole. The old `layout/`, `operating/`, `verify/` and `views/` are removed with it, because they belong to the old design point, and `size` says so in one line, so you must run `mika-sizer layout` again. Where the folder holds any other file, `size` names it and stops, and nothing is removed. Move the file away, or give `-o` another folder.
 
@@ -159,7 +159,7 @@ mika-sizer layout build/other
 mika-sizer signoff build/other
 ```
 
-`mika-sizer signoff build/other` runs `signoff run signoff/cds_column.toml -D design=build/other`, and passes any further arguments (such as `-v` or `--out`) to it. The folder must be a design folder, given relative to the project and placed under `build/`, because every fault is built in a copy of the project. Note that such a run is still named `cds_column`. It replaces the results in `build/signoff/cds_column/` unless you give `--out build/signoff/other`, and it is judged against `signoff/pending`, which describes `build/cds_column`. The fault builds that size again (`tail_halved`, `pair_not_common_centroid`, `narrowed_input_device`) use `specs/cds_column.yaml`, whichever specification the folder was sized from.
+`mika-sizer signoff build/other` runs `signoff run signoff/cds_column.toml -D design=build/other`, and passes any further arguments (such as `-v` or `--out`) to it. The folder must be a design folder, given relative to the project and placed under `build/`, because every fault is built in a copy of the project. Note that such a run is still named `cds_column`. It replaces the results in `build/signoff/cds_column/` unless you give `--out build/signoff/other`, and it is judged against `signoff/pending`, which describes `build/cds_column`. Its `rebuilt` check compares the committed `views/` of the bundled design with the symbols and LEF abstracts of `build/other`, so it fails unless they are equal, and its own views are written into `build/other/views/` alone. The fault builds that size again (`tail_halved`, `pair_not_common_centroid`, `narrowed_input_device`) use `specs/cds_column.yaml`, whichever specification the folder was sized from.
 
 ### Reading the figures of a run
 
@@ -176,14 +176,34 @@ Every run empties `build/signoff/cds_column/` and writes its results there:
 
 `signoff run signoff/cds_column.toml -v` (or `mika-sizer signoff build/cds_column -v`) also prints every passed item with its worst value and corner, and ends with a `figures:` line.
 
+## Views
+
+`mika-sizer signoff build/cds_column` delivers the views of the block in `build/cds_column/views/` and copies them into the committed `views/`. The symbols and LEF abstracts exist before the run, so the run judges them, and the model and datasheet are written from its figures afterwards.
+
+| view | files | written by | checked by |
+| --- | --- | --- | --- |
+| xschem symbol | `CELL.sym` of the four cells | `size`, from the ports of the design point | the `rebuilt` check, against `views/` |
+| LEF abstract | `CELL.lef` of the four cells | `layout`, from the GDS | the `lef` and `rebuilt` checks |
+| Verilog-A model | `ota.va`, with its check in `ota_model.txt` | `signoff`, after the run | OpenVAF and ngspice against the extracted netlist at tt |
+| datasheet | `cds_column.rst` with the layout picture `cds_column.png` | `signoff`, after the run | names the run that made every figure |
+
+The model `ota.va` has the ports of `ota` in the same order. Its DC gain, unity-gain frequency and supply current come from the `ac` testbench at tt, its second pole from the phase margin and crossover of the `loop` testbench, its output limit from the `swing` testbench, and its offset from the `offset` row, whose sigma it takes as the default offset. The common mode of its outputs is steered by `cmc` against `vbn` as in the cell, so the testbenches' `cmc` loop settles it at `vocm`. After the run, the model is compiled by `openvaf` into `ota.osdi` (which is not committed), and the `ac` testbench runs at tt once with the extracted `ota` and once with the model in its place, both with the extracted `cmfb`. The model passes only if its DC gain (as a linear gain) and unity-gain frequency lie within 10 % of the extracted cell's and the sense of its differential gain is the same. The check runs in `build/model-runs/cds_column/`.
+
+The datasheet gives the block, its ports and operating conditions, every row of the specification at each corner with its margin and verdict, the stretch rows and the rows of the project's own, the `verify` results with their path and the prediction errors, the model check, the items that the run left open, the project's pending rows on the block, and a picture of the layout. Its first lines name the run, with its command, its last line and the date of its report.
+
+The views are written only after a whole run that ends in `SIGNOFF PASS`, `SIGNOFF OPEN` or `SIGNOFF FAIL`, and never after `--only` or `--early`. Nothing is printed while they are written, so the verdict stays the last line. When a view cannot be written (a missing report or file, a failed compile, or a model outside its bounds), one line names the cause and `mika-sizer signoff` exits with 1 whatever the run's verdict, and the old views stay as they were. The views of a design folder other than `build/cds_column` stay in that folder.
+
+The datasheet and the model stay out of `rebuilt`, because they are written from the run, so `views/` holds the ones of the last run of `mika-sizer signoff build/cds_column` that was committed. After a change to the design, the run fails `rebuilt` on every symbol or LEF abstract that changed, and `mika-sizer signoff build/cds_column` then copies the new ones into `views/`. Look at the difference, commit `views/` and run again.
+
 ## Folders
 
 | folder | contents |
 | --- | --- |
-| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify`, `walltimes` |
+| `mika_sizer/` | the package: `kit`, `ngspice`, `lut`, `specification`, `sizing`, `cmfb`, `column`, `design`, `xschem`, `benches`, `noise`, `cace`, `operating`, `verify`, `ktc`, `model`, `datasheet`, `views`, `walltimes` |
 | `mika_sizer/layout/` | KLayout scripts that draw `ota`, `cmfb`, `cds_capacitors` and `cds_column`, and the layout check |
 | `benches/` | xschem testbenches |
 | `specs/` | amplifier specifications |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, capacitor crossings |
+| `views/` | the committed views of the bundled design: symbols, LEF abstracts, the Verilog-A model of `ota` with its check, and the datasheet |
+| `doc/` | design review table, capacitor crossings, kT/C study |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted patches |
