@@ -72,7 +72,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - A LEF written after the run fails ``rebuilt`` and ``lef`` every time, and a project row keyed under the configuration's name stops the run.
      - serious
      - The symbol is written by ``size`` and the LEF by ``layout``, before the run, and ``[[rebuilt]]`` holds the committed copies in ``views/`` equal to them. The Verilog-A model and the datasheet are written by ``mika-sizer signoff`` after the run and stay out of ``[[rebuilt]]``. Every project row of ``signoff/pending`` is keyed under a name other than ``cds_column``.
-     - ``signoff run signoff/cds_column.toml -D design=build/vb --only rebuilt,lef`` passed 8 of 8 ``rebuilt`` and 12 of 12 ``lef`` items on a design built by ``mika-sizer size`` and ``layout`` into another folder (2026-12-23). ``tests/test_views.py`` and ``tests/test_cli.py`` cover the views written after the run, and ``tests/test_model.py`` the model check, which a doubled gain and a swapped input sense fail.
+     - ``mika-sizer signoff build/cds_column`` on a fresh clone passed 8 of 8 ``rebuilt`` and 12 of 12 ``lef`` items and ended in ``SIGNOFF PASS``, and the model it wrote came within -0.01 % of the extracted cell's DC gain and +2.82 % of its unity-gain frequency at tt (the walk of the README's user guide, 2026-12-23). ``tests/test_views.py`` and ``tests/test_cli.py`` cover the views written after the run, and ``tests/test_model.py`` the model check, which a doubled gain and a swapped input sense fail.
    * - 11
      - CMFB margin measured in the easier phase
      - With the clocks static in ``phi1`` the sense gain is lower than in ``phi2``, so the margin is read where it is larger.

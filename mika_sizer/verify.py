@@ -1068,7 +1068,7 @@ def run(design_dir, sections, mc, seed, workers=None, pending=None, log=print):
         raise VerifyError(f"--seed {seed} is negative")
     if workers is not None and workers < 1:
         raise VerifyError(f"-j {workers} is below 1")
-    design_dir = Path(design_dir)
+    given = design_dir = Path(design_dir)
     design = load_design(design_dir)
     design_dir = design_dir.resolve()
     spec = load_specification(design, design_dir)
@@ -1082,7 +1082,7 @@ def run(design_dir, sections, mc, seed, workers=None, pending=None, log=print):
             raise VerifyError(f"{pending}: pending list not readable ({error})") from None
     out_dir = design_dir / FOLDER
     check_output(out_dir)
-    command = (f"mika-sizer verify {design_dir} --corners {','.join(sections)} --mc {mc} --seed {seed}"
+    command = (f"mika-sizer verify {given} --corners {','.join(sections)} --mc {mc} --seed {seed}"
                + (f" --pending {pending}" if pending else ""))
     runs, jobs, hashes = plan(design_dir, spec, corners, mc, seed)
     absent = absent_benches(design_dir)

@@ -403,8 +403,10 @@ def test_garbled_pending_row_fails(spec, line, words):
 
 # Whole runs of the stand-in cell
 
-def test_stand_in_passes(stand_in):
-    assert _verify(stand_in, "--mc", "4", "--seed", "21", "-j", "2") == 0
+def test_stand_in_passes(stand_in, monkeypatch):
+    # Name the folder relative to the cwd, as the report's command must give it
+    monkeypatch.chdir(stand_in.parent)
+    assert _verify(Path(stand_in.name), "--mc", "4", "--seed", "21", "-j", "2") == 0
     report = _report(stand_in)
     assert report["status"] == "pass" and not report["failures"]
     assert report["path"] == "batch ngspice"
@@ -417,6 +419,7 @@ def test_stand_in_passes(stand_in):
     assert len(set(offset["samples"])) == 4
     assert all(row["state"] == "within" for row in report["predictions"])
     assert len(report["predictions"]) == 10
+    assert report["command"] == f"mika-sizer verify {stand_in.name} --corners mos_tt,mos_ss,mos_ff --mc 4 --seed 21"
 
     # Check the report and the run folders
     text = (stand_in / "verify" / "report.rst").read_text()

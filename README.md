@@ -15,7 +15,7 @@ The cell `ota` has these ports.
 
 ## Setting up a fresh machine
 
-You need the tools of the chip machine on PATH (ngspice, xschem, KLayout, Magic, netgen), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` means that something else failed.
+You need the tools of the chip machine on PATH (ngspice, xschem, KLayout, Magic, netgen, OpenVAF), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` means that something else failed.
 
 Run the main job on the bundled specification (tables, sizing, layout and sign-off):
 
@@ -30,6 +30,105 @@ pip install -e ".[test]" && make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
+
+## User guide
+
+This walk takes the bundled specification `specs/cds_column.yaml` from a fresh clone to a signed-off block with its views. The output quoted below is from such a walk on a fresh clone on 2026-12-23, with an empty home folder, in a virtual environment made with `python3 -m venv --system-site-packages .venv`, on a machine of 8 cores. The times are those of that walk.
+
+Install the package, which gives you the command `mika-sizer`:
+
+```
+pip install -e ".[test]"
+```
+
+### 1. Tables
+
+```
+mika-sizer lut --device sg13_lv_nmos,sg13_lv_pmos --corners mos_tt,mos_ss,mos_ff
+```
+
+`lut` sweeps both devices in each model section at -40 C, 27 C and 85 C and fits the pair mismatch, printing a line for every ngspice run and ending with the fit and the folder (43 s in the walk):
+
+```
+sg13_lv_nmos: pair A_VGS 5.29 mV um, A_VT 5.47 mV um, A_beta 0.880 % um; 12/1 um gives 1.52 mV over 200 pairs
+sg13_lv_pmos: pair A_VGS 3.20 mV um, A_VT 3.17 mV um, A_beta 0.473 % um; 12/1 um gives 0.91 mV over 200 pairs
+built mismatch.json, kept the entries of no other device
+lut: wrote build/lut with 18 new tables and 0 files carried over, in 42.9 s
+```
+
+It writes `build/lut/`, which `size` reads by default.
+
+### 2. Sizing
+
+```
+mika-sizer size specs/cds_column.yaml -o build/cds_column
+```
+
+`size` sizes the core, then the CMFB, then the core again with the CMFB's capacitors on its outputs, and last the column's capacitors and switches. It prints each pass, each switch with its on-resistance and RC at ss_cold, the hold droop at ff_hot, and the predictions at every corner (236 s in the walk):
+
+```
+column: output switch 89.47/89.47 um, 0.97 kOhm, 2.45 ns
+column: summing node 0.0850 nA, 0.3400 mV at the outputs against 1 mV
+size: tt: gain 59.1 dB, UGF 123.7 MHz, PM 83.0 deg, IDD 192 uA
+size: ff_hot: gain 56.5 dB, UGF 106.8 MHz, PM 83.6 deg, IDD 199 uA
+size: offset sigma 1.33 mV; design point in build/cds_column/design.json
+```
+
+The design folder then holds `design.json`, the readable design point `design_point.rst`, the schematics, symbols and netlists of the four cells, the testbench decks in `benches/` and the CACE datasheet in `cace/`.
+
+### 3. Simulation of the schematics
+
+```
+mika-sizer verify build/cds_column --pending signoff/pending
+```
+
+`verify` runs every testbench on the schematics at the five corners and the mismatch testbenches over 40 samples at tt, through CACE where it serves them (155 of 155 runs in the walk, 130 s). It prints a table of every limit and stretch limit at each corner with its margin and path, the predictions against the simulation, and its verdict:
+
+```
+verify: worst ac.gain_db 56.34 at ss, margin +4.337
+verify: stretch noise.cds_uv at ff_hot is fail (442.3 against max 200), which does not fail
+verify: PASS, report in build/cds_column/verify/report.rst
+```
+
+With `--pending signoff/pending`, a prediction that misses by more than 10 % passes only while the pending list gives its reason. The report is in `build/cds_column/verify/`.
+
+### 4. Layout
+
+```
+mika-sizer layout build/cds_column
+```
+
+`layout` draws the four cells, writes a LEF abstract of each and runs the layout check (17 s in the walk):
+
+```
+layout: wrote build/cds_column/layout/cds_column.gds, ota, cmfb, 10 buses of the array and 34 switches, 148.26 x 92.34 um = 13690 um2
+layout: wrote build/cds_column/layout/cds_column.lef (27 pins, 2959 obstruction shapes)
+layout check PASS: build/cds_column/layout/ota.gds, build/cds_column/layout/cmfb.gds, build/cds_column/layout/cds_capacitors.gds and build/cds_column/layout/cds_column.gds against build/cds_column/design.json
+```
+
+### 5. Sign-off
+
+```
+mika-sizer signoff build/cds_column
+```
+
+`signoff` runs `signoff run signoff/cds_column.toml -D design=build/cds_column`: DRC, LVS and extraction of the four cells, the testbenches on the extracted netlists at every corner and over mismatch, the committed views and the planted faults. It then writes the views (1441 s in all in the walk). Its output ends with the verdict line:
+
+```
+PASS  rebuilt      8 of 8 items passed, 2 s
+PASS  lef          12 of 12 items passed, 2 s
+PASS  lvs          8 of 8 items passed, 6 s
+PASS  drc          4 of 4 items passed, 19 s
+PASS  pex          4 of 4 items passed, 19 s
+PASS  spec         10 of 10 items passed, 1093 s
+        note: stretch row cds_output_noise, missed: 446.3979 uV (at most 200) at ff_hot; 5 values from 393.68 to 446.4, 5 outside
+PASS  faults       7 of 7 items passed, 338 s
+SIGNOFF PASS cds_column: 8 passed; not applicable: goals
+```
+
+The run's reports are in `build/signoff/cds_column/`, and the views are in `build/cds_column/views/` and in the committed `views/`. The datasheet `views/cds_column.rst` gives every figure of the run. The stretch rows that the run misses gate nothing, and `signoff/pending` gives their reasons.
+
+`make all` runs steps 1, 2, 4 and 5 in one go, and `make test` runs all five with the unit tests, the operating-point check and the short kT/C study.
 
 ## Commands
 
