@@ -109,14 +109,7 @@ def check_design(design):
     if not isinstance(cell, str) or not PLAIN_NAME.fullmatch(cell):
         raise ValueError(f"the design point's cell name {cell!r} is empty or not a plain name")
 
-    ports = design["ports"]
-    if not isinstance(ports, list) or not ports:
-        raise ValueError(f"the ports of {cell} are not a list of names")
-    for port in ports:
-        if not isinstance(port, str) or not PLAIN_NAME.fullmatch(port):
-            raise ValueError(f"port {port!r} of {cell} is empty or not a plain net name")
-    if len({port.lower() for port in ports}) != len(ports):
-        raise ValueError(f"the ports of {cell} name a net twice")
+    ports = check_ports(design)
 
     devices = design["devices"]
     if not isinstance(devices, list) or not devices:
@@ -130,11 +123,25 @@ def check_design(design):
     if unused:
         raise ValueError(f"port {unused[0]} of {cell} reaches no device")
 
+
+def check_ports(design):
+    """The ports of a cell's design point, checked with their directions; raises ValueError."""
+    cell = design.get("cell")
+    ports = design.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise ValueError(f"the ports of {cell} are not a list of names")
+    for port in ports:
+        if not isinstance(port, str) or not PLAIN_NAME.fullmatch(port):
+            raise ValueError(f"port {port!r} of {cell} is empty or not a plain net name")
+    if len({port.lower() for port in ports}) != len(ports):
+        raise ValueError(f"the ports of {cell} name a net twice")
+
     directions = design.get("directions", {})
     if not isinstance(directions, dict) or any(port not in ports or side not in PIN_SYMBOLS
                                                 for port, side in directions.items()):
         raise ValueError(f"the port directions of {cell} name a port it lacks or a direction other than "
                          f"{', '.join(PIN_SYMBOLS)}")
+    return ports
 
 
 def terminals(device):

@@ -296,3 +296,15 @@ def test_drawn_ota_pins_take_the_directions_of_its_symbol(drawn):
     print(f"LEF directions of ota: {found}")
     assert found == {port: lef.DIRECTIONS[xschem.direction(port, point)] for port in point["ports"]}
     assert (found["inp"], found["outp"], found["vbn"], found["vdd"]) == ("INPUT", "OUTPUT", "OUTPUT", "INOUT")
+
+
+@pytest.mark.parametrize("ports,message", [(["a", "A", "b"], "name a net twice"),
+                                           (["a", "b c"], "not a plain net name")])
+def test_ports_are_checked_as_the_symbol_checks_them(tmp_path, metals, ports, message):
+    point = json.loads((LEF_CASES / "small.json").read_text())
+    point["ports"] = ports
+    point["directions"] = {}
+    (tmp_path / "point.json").write_text(json.dumps(point))
+    gds = small_gds(tmp_path / "small.gds")
+    with pytest.raises(lef.LefError, match=message):
+        lef.abstract(gds, tmp_path / "point.json", "small", metals)

@@ -72,16 +72,11 @@ def cell_ports(design_path, cell):
         raise LefError(f"design point {design_path} has no entry for cell {cell}")
     entry = found[0]
 
-    # Check its ports and directions
-    ports = entry.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and port for port in ports) \
-            or len(set(ports)) != len(ports):
-        raise LefError(f"design point {design_path}: the ports of {cell} are not a list of distinct names")
-    directions = entry.get("directions", {})
-    if not isinstance(directions, dict) or any(port not in ports or side not in DIRECTIONS
-                                                for port, side in directions.items()):
-        raise LefError(f"design point {design_path}: the directions of {cell} name a port it lacks or a "
-                       f"direction other than {', '.join(DIRECTIONS)}")
+    # Check its ports and directions as the symbol's writer does
+    try:
+        ports = xschem.check_ports(entry)
+    except ValueError as error:
+        raise LefError(f"design point {design_path}: {error}") from None
     # Take each direction as the symbol does, so that the LEF and the symbol agree
     return [(port, DIRECTIONS[xschem.direction(port, entry)], USES.get(port, "SIGNAL")) for port in ports]
 
