@@ -128,8 +128,14 @@ def test_size_writes_a_marked_folder_with_the_usual_mode(project, capsys):
     assert "size: PDK_ROOT=" in output and "size: tables from build/lut" in output
 
 
+# A user's file inside verify/ or cace/ is still accepted and removed by the rerun: listed miss case:rerun_keeps_subfolders
+KEPT_WHOLE = pytest.mark.xfail(strict=True, reason="listed miss case:rerun_keeps_subfolders: verify/ and cace/ "
+                                                   "are accepted whole")
+
+
 @pytest.mark.parametrize("foreign", ["notes.txt", "benches/mine.spice", "layout/mine.gds", "design.json.orig",
-                                     "extra/", "link"])
+                                     "extra/", "link", pytest.param("verify/notes.txt", marks=KEPT_WHOLE),
+                                     pytest.param("cace/notes.txt", marks=KEPT_WHOLE)])
 def test_size_refuses_a_design_folder_holding_a_user_file(project, capsys, foreign):
     folder = project / "build" / "design"
     assert size(folder) == 0
@@ -142,6 +148,7 @@ def test_size_refuses_a_design_folder_holding_a_user_file(project, capsys, forei
     elif foreign.endswith("/"):
         path.mkdir()
     else:
+        path.parent.mkdir(exist_ok=True)
         path.write_text("the user's file\n")
     before = snapshot(project)
     assert size(folder) != 0
