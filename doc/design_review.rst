@@ -36,7 +36,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - Without an ``ibias`` port the OTA's reference inside ``cds_column`` floats and every bias collapses, and LVS cannot see it.
      - serious
      - ``ibias`` is a port of ``ota`` and of ``cds_column``, labelled on metal in the column's layout.
-     - LVS of the extracted ``cds_column`` in ``signoff run`` matches the ``ibias`` port. The ``cds`` testbench feeds the column from its own reference and prints ``idd_ua``, which stands in for the tail current because an extracted netlist has no device names. On the schematics it read 2.4 to 2.8 % below the design point's supply current at every corner (``tests/test_cds.py`` holds it within 10 % at tt).
+     - LVS of the extracted ``cds_column`` in ``signoff run`` matches the ``ibias`` port. The ``cds`` testbench feeds the column from its own reference and prints ``idd_ua``, which stands in for the tail current because an extracted netlist has no device names. On the schematics it read 2.3 to 2.8 % below the design point's supply current at every corner (``signoff sim signoff/cds_column.toml cds --schematic --corner tt,ss,ff,ss_cold,ff_hot -D design=build/cds_column -j 2 --out build/signoff/cds_schematic`` on the bundled design in a clean clone of 2563aed, 2026-12-23; ``tests/test_cds.py`` holds it within 10 % at tt).
    * - 5
      - settling step and noise not measurable on the pixel-fed testbench
      - The 3T pixel cannot give a 1.0 V step, and a transient run adds no device noise.
@@ -65,7 +65,7 @@ The plan of the column stage was read against its requirements and the locked sp
      - area against the MIM
      - The four 1 pF capacitors need 3200 to 4300 um2 of MIM before the OTA is counted.
      - minor
-     - The capacitor array is two rows of eight 0.25 pF units stacked over the OTA between Metal5 and TopMetal2, since the ``ota`` layout routes on Metal1 to Metal4 only. Each plate is led up to a Metal5 bus over the routing channel. The buses of the top plates are kept 3 um from those of the bottom plates, because the first drawing, with all ten buses 1 um apart, coupled each summing node to its neighbouring bus by about 20 fF and took the extracted gain at x1 to 0.970.
+     - The capacitor array is two rows of eight 0.25 pF units stacked over the OTA between Metal5 and TopMetal2, since the ``ota`` layout routes on Metal1 to Metal4 only. Each plate is led up to a Metal5 bus over the routing channel. The buses of the top plates are kept 3 um from those of the bottom plates, because the first drawing, with all ten buses 1 um apart, coupled each summing node to its neighbouring bus by about 20 fF and took the extracted gain at x1 to 0.970 (runs on that first drawing, whose commands were not recorded).
      - ``signoff run --only drc,lvs,pex`` on the bundled design is clean for all four cells (2026-12-23). The column is 13690 um2 against the 6000 um2 stretch row, because the tier of switches and ``cmfb`` over the channel adds about 148 x 31 um (``stretch:area``). ``tests/test_layout_column.py`` holds the array's centroid against a hand calculation from the unit pitch and plants orders off the centroid, which the layout check must catch. The ``settle`` testbench on the extracted column at tt gave a final output of 0.4848 V for a 0.5 V readout with the first bus order and 0.5003 V with the second (2026-12-23).
    * - 10
      - views written after the run that checks them
@@ -317,13 +317,13 @@ Findings 13 and 17 of the plan's second review round bear on the column's testbe
      - ``tests/test_cds.py`` and ``tests/test_settle.py`` check both leads of the testbenches' clocks. The signal-dependent charge shows in the slope gain of the ``cds`` testbench, and its intercept is printed as ``offset_x1_mv``.
    * - 33
      - held outputs carry the gain away at ss_cold
-     - With every switch at R times C of 10 ns, the ``cds`` testbench read ``gain_x1`` as 0.920 on the schematics and 0.902 on the extracted column at ss_cold. During sampling the open-loop OTA drives the held outputs through the output switches, the recovery from the bottom plate's kick then takes several times the switches' RC, and the differential output that is left when the summing node opens stays on Cf.
+     - With every switch at R times C of 10 ns, the ``cds`` testbench read ``gain_x1`` as 0.920 on the schematics and 0.902 on the extracted column at ss_cold (runs on the design before the fix, whose commands were not recorded). During sampling the open-loop OTA drives the held outputs through the output switches, the recovery from the bottom plate's kick then takes several times the switches' RC, and the differential output that is left when the summing node opens stays on Cf.
      - serious
      - The summing-node and output switches are sized for a quarter of the RC (89.5 um output switches and 7.3/21.9 um summing-node switches in the bundled design).
-     - ``tests/test_column.py`` holds every switch to its own share of the RC. On the schematics the gains then read 0.9945 to 0.9975 and 1.9845 to 1.9904 over the five corners.
+     - ``tests/test_column.py`` holds every switch to its own share of the RC. On the schematics the gains then read 0.9945 to 0.9975 and 1.9845 to 1.9904 over the five corners (``signoff sim signoff/cds_column.toml cds --schematic --corner tt,ss,ff,ss_cold,ff_hot -D design=build/cds_column -j 2 --out build/signoff/cds_schematic`` on the bundled design in a clean clone of 2563aed, 2026-12-23).
    * - 34
      - array buses couple the summing nodes
-     - With all ten Metal5 buses of the array 1 um apart, each bus coupled about 20 fF to its neighbours, and the summing nodes' buses lay next to output and switched-half buses. The extracted ``settle`` testbench at tt read 0.4848 V for a 0.5 V readout.
+     - With all ten Metal5 buses of the array 1 um apart, each bus coupled about 20 fF to its neighbours, and the summing nodes' buses lay next to output and switched-half buses. The extracted ``settle`` testbench at tt read 0.4848 V for a 0.5 V readout (runs on the layout before the fix, whose commands were not recorded).
      - serious
      - The top-plate buses are grouped together 3 um away from the bottom-plate buses, and the channel's summing-node tracks lie between the rails.
      - ``settle`` on the extracted column at tt then read 0.5003 V (2026-12-23). An estimate of the gains from the extracted capacitances of ``cds_capacitors`` alone gave 0.9646 and 0.9818 on the two sides before and 1.0031 and 0.9994 after.
