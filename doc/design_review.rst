@@ -291,7 +291,7 @@ Sizing the switched-capacitor CMFB and running ``mika-sizer verify`` on the sche
 Findings on the column stage
 ----------------------------
 
-Findings 13 and 17 of the plan's second review round bear on the column's testbenches, and the column's first extracted runs gave two more.
+Findings 13 and 17 of the plan's second review round bear on the column's testbenches, the column's first extracted runs gave two more, and its datasheet one.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,9 @@ Findings 13 and 17 of the plan's second review round bear on the column's testbe
      - serious
      - The top-plate buses are grouped together 3 um away from the bottom-plate buses, and the channel's summing-node tracks lie between the rails.
      - ``settle`` on the extracted column at tt then read 0.5003 V (2026-12-23). An estimate of the gains from the extracted capacitances of ``cds_capacitors`` alone gave 0.9646 and 0.9818 on the two sides before and 1.0031 and 0.9994 after.
+   * - 35
+     - offset factor
+     - The datasheet gave Vos (1 + Cs/Cf), leaving out Cin, the summing node's other capacitance.
+     - minor
+     - Vos (Cs + Cf + Cin)/Cf in the datasheet and design point.
+     - No testbench compares the output offset with the OTA's.

@@ -614,8 +614,9 @@ def column_cell(sized, droops, command=""):
                          "as drawn.",
         "half_reason": "Both plates of the switched half of Cf have a switch to their net and one to a fixed level "
                        "(top plate to vicm, bottom plate to vocm). At x2 the parked half then leaves the summing "
-                       "node, so the feedback factor is Cf/2 over Cs, Cf/2 and the OTA's input, and the offset "
-                       "still reaches the output as Vos (1 + Cs/Cf).",
+                       "node, so the feedback factor is Cf/2 over Cs, Cf/2 and Cin, the rest of the summing node's "
+                       "capacitance (the OTA's input, the switches and the wiring), and the offset of the OTA "
+                       "reaches the output as Vos (Cs + Cf/2 + Cin)/(Cf/2).",
         "clear_reason": "phi_rst ties both bottom plates of Cs to vicm, so that a bottom plate never floats and a "
                         "short sample keeps nothing of the previous row.",
     }

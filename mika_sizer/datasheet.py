@@ -701,7 +701,9 @@ def sheet_text(facts):
               f"{number(stage['sampling_pf'])} pF sampling capacitor, and then joins their bottom plates, so "
               f"that the differential output is Cs/Cf times the difference of the two samples. Gain x1 uses "
               f"Cf = {number(stage['feedback_pf'])} pF on each side, and gain x2 (``gain2``) parks half of each "
-              f"Cf. The stage does not auto-zero, so the offset of the OTA reaches the output as Vos (1 + Cs/Cf).",
+              f"Cf. The stage does not auto-zero, so the offset of the OTA reaches the output as "
+              f"Vos (Cs + Cf + Cin)/Cf, where Cf is the feedback capacitance in use and Cin is the rest of the "
+              f"summing node's capacitance (the OTA's input, the switches and the wiring).",
               "",
               f"The amplifier is ``ota``, a fully differential folded cascode with an NMOS input pair, PMOS "
               f"sources and cascodes and NMOS cascodes on NMOS sinks, biased from a "
