@@ -388,8 +388,9 @@ def command(sheet_path, names, workers, run_path):
 
 def run(sheet_path, names, workers, run_path, log_path, timeout, log=print):
     """Run CACE on the named parameters; return its exit status, raise CaceError where it cannot run."""
+    # Keep CACE's import of the sigma script from leaving __pycache__ in the design folder
     environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT_NAME, OMP_NUM_THREADS="1",
-                       COLUMNS="160", NO_COLOR="1")
+                       COLUMNS="160", NO_COLOR="1", PYTHONDONTWRITEBYTECODE="1")
     argv = command(sheet_path, names, workers, run_path)
 
     # Create the xschem user folder, since xschem can exit 1 with no netlist without it
