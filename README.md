@@ -236,6 +236,8 @@ The design point's DC gain and unity-gain frequency are held against `ac` at eve
 
 `signoff/cds_column.toml` includes the specification's limits, `signoff/cds_column.limits.toml`, an exact copy of the locked file. It lists the cells `ota`, `cmfb`, `cds_capacitors` and `cds_column`, all laid out and extracted with R and C, the short forms of the testbenches, and the planted faults in `tests/faults/`. Every row is judged on the extracted netlists.
 
+The locked specifications of the next release's blocks are copied beside it as `signoff/ctia_pixel.limits.toml` (the CTIA pixel amplifier), `signoff/ota_hv.limits.toml` (the OTA on 3.3 V sg13_hv devices) and `signoff/ota_sky130.limits.toml` (the OTA on SKY130). No configuration includes them yet, because those blocks are not built, and each stands in `signoff/pending` as a `release:` row. `signoff lock` compares every copy with the locked file.
+
 | testbench | method | prints |
 | --- | --- | --- |
 | `ac` | open loop, 1 pF on each output, clocks static in phi2 so that Cc and Cs load the outputs as in the amplify phase | `gain_db`, `ugf_mhz`, `idd_ua` |
