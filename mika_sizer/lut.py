@@ -289,12 +289,16 @@ def fit_pelgrom(areas_um2, sigmas):
         raise FitError("areas must be positive and sigmas not negative")
     if len(np.unique(areas)) < 2:
         raise FitError("the fit needs at least two different areas")
-    inverse = 1.0 / areas
-    square = values**2
-    design = np.column_stack([inverse, np.ones_like(inverse)])
-    (slope, offset), *_ = np.linalg.lstsq(design, square, rcond=None)
+
+    # Solve the line with exactly rounded sums rather than LAPACK, whose kernel and last digits follow the processor
+    inverse = [1.0 / float(area) for area in areas]
+    square = [float(value) ** 2 for value in values]
+    mean_inverse, mean_square = math.fsum(inverse) / len(inverse), math.fsum(square) / len(square)
+    spread = math.fsum((x - mean_inverse) ** 2 for x in inverse)
+    slope = math.fsum((x - mean_inverse) * (y - mean_square) for x, y in zip(inverse, square)) / spread
+    offset = mean_square - slope * mean_inverse
     if offset < 0:
-        slope, offset = float(inverse @ square / (inverse @ inverse)), 0.0
+        slope, offset = math.fsum(x * y for x, y in zip(inverse, square)) / math.fsum(x * x for x in inverse), 0.0
     if slope < 0:
         raise FitError("sigma grows with area, so no area term can be fitted")
     return math.sqrt(slope), math.sqrt(offset)

@@ -448,44 +448,7 @@ def test_small_table_is_reproduced(tmp_path, table):
     for name in lut.QUANTITIES:
         assert np.allclose(fresh.arrays[name], table.arrays[name], rtol=1e-9, atol=0), name
     report = json.loads((tmp_path / "lut" / "mismatch.json").read_text())
-    assert_same_tree(report["devices"], json.loads((CASES / "mismatch.json").read_text())["devices"], "devices")
-
-
-def assert_same_tree(fresh, kept, where):
-    """Fail unless two JSON trees have the same keys, lengths and values, floats within 1e-9."""
-    # OpenBLAS picks its kernel by processor, and the last digits of the fits follow it
-    if isinstance(kept, dict):
-        assert isinstance(fresh, dict) and sorted(fresh) == sorted(kept), where
-        for key in kept:
-            assert_same_tree(fresh[key], kept[key], f"{where}.{key}")
-    elif isinstance(kept, list):
-        assert isinstance(fresh, list) and len(fresh) == len(kept), where
-        for index, (new, old) in enumerate(zip(fresh, kept)):
-            assert_same_tree(new, old, f"{where}[{index}]")
-    elif isinstance(kept, float):
-        assert isinstance(fresh, float) and math.isclose(fresh, kept, rel_tol=1e-9, abs_tol=0), where
-    else:
-        assert type(fresh) is type(kept) and fresh == kept, where
-
-
-def test_same_tree_refuses_a_changed_fit():
-    kept = {"fit": {"a": 4.427843370785667, "b": [0.9325784157095732, 2]}, "device": "sg13_lv_nmos"}
-    assert_same_tree(json.loads(json.dumps(kept)), kept, "kept")
-    assert_same_tree({"fit": {"a": 4.427843370785667 * (1 + 5e-10), "b": [0.9325784157095732, 2]},
-                      "device": "sg13_lv_nmos"}, kept, "kept")
-
-    # Refuse a float past 1e-9, a lost key, a shorter list, a changed type or name
-    changed = [{"fit": {"a": 4.427843370785667 * (1 + 2e-9), "b": [0.9325784157095732, 2]}, "device": "sg13_lv_nmos"},
-               {"fit": {"a": 4.427843370785667}, "device": "sg13_lv_nmos"},
-               {"fit": {"a": 4.427843370785667, "b": [0.9325784157095732]}, "device": "sg13_lv_nmos"},
-               {"fit": {"a": 4.427843370785667, "b": [0.9325784157095732, 2.0]}, "device": "sg13_lv_nmos"},
-               {"fit": {"a": 4.427843370785667, "b": [0.9325784157095732, 2]}, "device": "sg13_lv_pmos"},
-               {"fit": {"a": "4.427843370785667", "b": [0.9325784157095732, 2]}, "device": "sg13_lv_nmos"}]
-    for fresh in changed:
-        with pytest.raises(AssertionError):
-            assert_same_tree(fresh, kept, "kept")
-        with pytest.raises(AssertionError):
-            assert_same_tree(kept, fresh, "kept")
+    assert report["devices"] == json.loads((CASES / "mismatch.json").read_text())["devices"]
 
 
 def test_pmos_table_reads_as_magnitudes(tmp_path):
